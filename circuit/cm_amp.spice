@@ -1,33 +1,55 @@
 .subckt cm_amp inp inn vcmc vbuf vdd vss
 
 * FAST PAIR
-* the only path left above the lag zero, so its tail sets gm between 2.5 and 4 uS
-XTAILF tailf vbuf vdd vdd sg13_hv_pmos w=0.85u l=3.5u    ; 0.56 uA
-XFASTP dump inp tailf vdd sg13_hv_pmos w=8u l=0.5u    ; gm/ID 24 at 0.28 uA, small gate on mid
-XFASTN vcmc inn tailf vdd sg13_hv_pmos w=8u l=0.5u
+* the only path left above the mid zero, so it sets the crossover on the floating loads
+XTAILF tailf vbuf vdd vdd sg13_hv_pmos w=1.32u l=3.5u    ; 0.88 uA
+XFASTP dump inp tailf vdd sg13_hv_pmos w=12u l=0.5u    ; gm/ID 24, small gate on mid
+XFASTN vcmc inn tailf vdd sg13_hv_pmos w=12u l=0.5u
+
+* MID PAIR
+* twice the fast gm behind a pole near 28 kHz at tt
+XTAILM tailm vbuf vdd vdd sg13_hv_pmos w=2.75u l=3.5u    ; 1.83 uA
+XMIDP dump lagm tailm vdd sg13_hv_pmos w=30u l=0.5u ng=4
+XMIDN vcmc inn tailm vdd sg13_hv_pmos w=30u l=0.5u ng=4
 
 * SLOW PAIR
-* both pairs keep their bulk on vdd because the reverse bias lowers the slope factor,
-* which the dc gm of 50 uS at ss 85 C needs
+* nine times the fast gm behind a pole near 2 kHz at tt, for the dc gain that the common-mode
+* error needs. Bulks stay on vdd, because the reverse bias lowers the slope factor.
 XTAILS1 tails vbuf vdd vdd sg13_hv_pmos w=3u l=3.5u    ; vbuf unit, 2 uA
 XTAILS2 tails vbuf vdd vdd sg13_hv_pmos w=3u l=3.5u
 XTAILS3 tails vbuf vdd vdd sg13_hv_pmos w=3u l=3.5u
-XTAILS4 tails vbuf vdd vdd sg13_hv_pmos w=3u l=3.5u
-XTAILS5 tails vbuf vdd vdd sg13_hv_pmos w=2.05u l=3.5u    ; 1.4 uA, brings both tails to 10 uA
-XSLOWP dump lag tails vdd sg13_hv_pmos w=150u l=0.5u ng=15    ; 15 nA a square, gm/ID 21 at ss 85 C
-XSLOWN vcmc inn tails vdd sg13_hv_pmos w=150u l=0.5u ng=15
+XTAILS4 tails vbuf vdd vdd sg13_hv_pmos w=1.95u l=3.5u    ; 1.3 uA, brings the three tails to 10 uA
+XSLOWP dump lags tails vdd sg13_hv_pmos w=120u l=0.5u ng=12    ; 15 nA a square, gm/ID 21 at ss 85 C
+XSLOWN vcmc inn tails vdd sg13_hv_pmos w=120u l=0.5u ng=12
 
-* LAG FILTER
-* pole near 15 kHz, and the 17:1 gm ratio puts the zero near 250 kHz
-XRLAG1 inp lag1 vss rhigh w=0.5u l=210u b=0    ; 680 kOhm a segment, 5.4 MOhm in all
-XRLAG2 lag1 lag2 vss rhigh w=0.5u l=210u b=0
-XRLAG3 lag2 lag3 vss rhigh w=0.5u l=210u b=0
-XRLAG4 lag3 lag4 vss rhigh w=0.5u l=210u b=0
-XRLAG5 lag4 lag5 vss rhigh w=0.5u l=210u b=0
-XRLAG6 lag5 lag6 vss rhigh w=0.5u l=210u b=0
-XRLAG7 lag6 lag7 vss rhigh w=0.5u l=210u b=0
-XRLAG8 lag7 lag vss rhigh w=0.5u l=210u b=0
-XCLAG lag vss cap_cmim w=34u l=34u    ; 1.7 pF, plus about 0.2 pF of slow gate
+* MID FILTER
+XRM1 inp m1 vss rhigh w=0.5u l=210u b=0    ; 680 kOhm a segment, 2.7 MOhm in all
+XRM2 m1 m2 vss rhigh w=0.5u l=210u b=0
+XRM3 m2 m3 vss rhigh w=0.5u l=210u b=0
+XRM4 m3 lagm vss rhigh w=0.5u l=210u b=0
+XCM lagm vss cap_cmim w=37u l=37u    ; 2.0 pF
+
+* SLOW FILTER
+* The two lag sections are a decade apart and split the gain ratio of 12 unevenly, so the
+* lag stays under 45 degrees wherever the loop gain exceeds one: below 5 kHz with the load
+* centre grounded, and near 60 kHz and 200 kHz with open and floating outputs.
+XRS1 inp s1 vss rhigh w=0.5u l=210u b=0    ; 10.9 MOhm in all
+XRS2 s1 s2 vss rhigh w=0.5u l=210u b=0
+XRS3 s2 s3 vss rhigh w=0.5u l=210u b=0
+XRS4 s3 s4 vss rhigh w=0.5u l=210u b=0
+XRS5 s4 s5 vss rhigh w=0.5u l=210u b=0
+XRS6 s5 s6 vss rhigh w=0.5u l=210u b=0
+XRS7 s6 s7 vss rhigh w=0.5u l=210u b=0
+XRS8 s7 s8 vss rhigh w=0.5u l=210u b=0
+XRS9 s8 s9 vss rhigh w=0.5u l=210u b=0
+XRS10 s9 s10 vss rhigh w=0.5u l=210u b=0
+XRS11 s10 s11 vss rhigh w=0.5u l=210u b=0
+XRS12 s11 s12 vss rhigh w=0.5u l=210u b=0
+XRS13 s12 s13 vss rhigh w=0.5u l=210u b=0
+XRS14 s13 s14 vss rhigh w=0.5u l=210u b=0
+XRS15 s14 s15 vss rhigh w=0.5u l=210u b=0
+XRS16 s15 lags vss rhigh w=0.5u l=210u b=0
+XCS lags vss cap_cmim w=69u l=69u    ; 7 pF, over the resistors in the layout
 
 * DIODE
 XDIODE1 vcmc vcmc vss vss sg13_hv_nmos w=2u l=2u    ; vcmc unit, 2.5 uA
@@ -35,7 +57,7 @@ XDIODE2 vcmc vcmc vss vss sg13_hv_nmos w=2u l=2u
 
 * DUMP
 * the other drains go into a copy of the diode, so that both sides of each pair see the
-* same Vds and the diode takes half of the tail at balance
+* same Vds and the diode takes half of the tails at balance
 XDUMP1 dump dump vss vss sg13_hv_nmos w=2u l=2u
 XDUMP2 dump dump vss vss sg13_hv_nmos w=2u l=2u
 
