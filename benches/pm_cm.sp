@@ -87,7 +87,6 @@ IPROBE4 0 cm_load4 dc 0 ac 0
 
 .control
 set num_threads=1
-op
 alter VPROBE1 acmag=1
 alter VPROBE2 acmag=1
 alter VPROBE3 acmag=1

@@ -13,7 +13,7 @@ XMIDP dump lagm tailm vdd sg13_hv_pmos w=30u l=0.5u ng=4
 XMIDN vcmc inn tailm vdd sg13_hv_pmos w=30u l=0.5u ng=4
 
 * SLOW PAIR
-* nine times the fast gm behind a pole near 2 kHz at tt, for the dc gain that the common-mode
+* nine times the fast gm behind a pole near 2.7 kHz at tt, for the dc gain that the common-mode
 * error needs. Bulks stay on vdd, because the reverse bias lowers the slope factor.
 XTAILS1 tails vbuf vdd vdd sg13_hv_pmos w=3u l=3.5u    ; vbuf unit, 2 uA
 XTAILS2 tails vbuf vdd vdd sg13_hv_pmos w=3u l=3.5u
@@ -49,7 +49,7 @@ XRS13 s12 s13 vss rhigh w=0.5u l=210u b=0
 XRS14 s13 s14 vss rhigh w=0.5u l=210u b=0
 XRS15 s14 s15 vss rhigh w=0.5u l=210u b=0
 XRS16 s15 lags vss rhigh w=0.5u l=210u b=0
-XCS lags vss cap_cmim w=69u l=69u    ; 7 pF, over the resistors in the layout
+XCS lags vss cap_cmim w=60u l=60u    ; 5.3 pF, over the resistors in the layout
 
 * DIODE
 XDIODE1 vcmc vcmc vss vss sg13_hv_nmos w=2u l=2u    ; vcmc unit, 2.5 uA

@@ -3,8 +3,8 @@ import math
 import numpy
 import pytest
 
-from waidrive.measure import (MeasureError, dc_shift, last_periods, mean, peak_to_peak, phase_margin,
-                              thd_pct, tian_loop_gain)
+from waidrive.measure import (MeasureError, dc_shift, last_periods, mean, peak_to_peak, phase_floor,
+                              phase_margin, settling_time, thd_pct, tian_loop_gain)
 
 FREQUENCY = 80e3
 PERIOD = 1 / FREQUENCY
@@ -139,6 +139,51 @@ def test_window_outside_data_fails():
         dc_shift(time, value, math.nan, 2 * PERIOD, 6 * PERIOD)
 
 
+# SETTLING
+
+def decay(time, start=100e-6, amplitude=-0.1, tau=10e-6, ring=0.0):
+    # leaves the 10 mV band for the last time at start + tau ln(10) = 123.026 us, or earlier when
+    # a ring at 250 kHz modulates it
+    envelope = amplitude * numpy.exp(-(time - start) / tau)
+    value = envelope * ((1 - ring) + ring * numpy.cos(2 * numpy.pi * 250e3 * (time - start)))
+    return numpy.where(time < start, 0.5 * numpy.sin(2 * numpy.pi * 80e3 * time), value)
+
+
+def test_settling_time_of_decay():
+    time = numpy.linspace(0, 200e-6, 200001)
+    result = settling_time(time, decay(time), 100e-6, 10e-3)
+    assert result.settled
+    assert result.time == pytest.approx(10e-6 * math.log(10), rel=1e-3)
+
+
+def test_settling_time_of_ringing_decay():
+    time = numpy.linspace(0, 200e-6, 200001)
+    result = settling_time(time, decay(time, ring=1.0), 100e-6, 10e-3)
+    assert 20e-6 < result.time < 10e-6 * math.log(10)
+
+
+def test_settling_time_already_settled_is_zero():
+    time = numpy.linspace(0, 200e-6, 2001)
+    assert settling_time(time, numpy.full_like(time, 5e-3), 100e-6, 10e-3).time == 0.0
+
+
+def test_settling_time_unsettled_is_whole_window():
+    time = numpy.linspace(0, 200e-6, 2001)
+    result = settling_time(time, 0.05 * numpy.cos(2 * numpy.pi * 250e3 * time), 100e-6, 10e-3)
+    assert not result.settled
+    assert result.time == pytest.approx(100e-6)
+
+
+def test_settling_time_bad_input_fails():
+    time = numpy.linspace(0, 200e-6, 2001)
+    with pytest.raises(MeasureError):
+        settling_time(time, decay(time), 300e-6, 10e-3)
+    with pytest.raises(MeasureError):
+        settling_time(time, decay(time), 100e-6, -1.0)
+    with pytest.raises(MeasureError):
+        settling_time(time, decay(time)[:-1], 100e-6, 10e-3)
+
+
 # PHASE MARGIN
 
 def sweep(points_per_decade=20, start=1.0, stop=1e9):
@@ -223,6 +268,48 @@ def test_phase_margin_reports_worst_crossing(phases, worst_hz, worst_deg):
     assert len(result.crossings) == 3
     assert result.crossover_hz == pytest.approx(worst_hz, rel=1e-6)
     assert result.margin_deg == pytest.approx(worst_deg, abs=1e-6)
+
+
+# PHASE FLOOR
+
+def lag_lead_loop(frequency, ratio=10, dc_gain=1e4, pole=1e3):
+    # two poles at 1 kHz and a zero at 10 kHz: the phase dips to -130.83 degrees at 4.873 kHz,
+    # where d(phase)/df = 0 gives x^2 = 23.75 for x = f/pole, and recovers to -90 at the crossover.
+    # With the zero at 5 kHz the dip is -113.28 degrees at x^2 = 15.
+    s = 1j * frequency
+    return dc_gain * (1 + s / (ratio * pole)) / (1 + s / pole) ** 2
+
+
+def test_phase_floor_of_lag_lead_loop():
+    frequency = sweep(points_per_decade=200)
+    gain = lag_lead_loop(frequency)
+    floor = phase_floor(frequency, gain)
+    assert floor.margin_deg == pytest.approx(180 - 130.83, abs=0.05)
+    assert floor.frequency_hz == pytest.approx(4873, rel=0.02)
+    assert phase_margin(frequency, gain).margin_deg == pytest.approx(89.5, abs=0.3)
+
+
+def test_phase_floor_ignores_the_dip_once_below_unity():
+    # a dip past -180 degrees at 150 kHz, where the gain is far below one, is no floor of the loop
+    frequency = sweep(points_per_decade=200)
+    s = 1j * frequency
+    gain = 100 / (1 + s / 10.0) * (1 + s / 5e5) / (1 + s / 5e4) ** 2
+    margin = phase_margin(frequency, gain)
+    floor = phase_floor(frequency, gain)
+    assert margin.crossover_hz < 1e4
+    assert floor.margin_deg == pytest.approx(margin.margin_deg, abs=1e-9)
+
+
+def test_phase_floor_never_above_margin():
+    frequency = sweep()
+    gain = two_pole(frequency, 1000.0, 1e3, 2e6)
+    assert phase_floor(frequency, gain).margin_deg <= phase_margin(frequency, gain).margin_deg
+
+
+def test_phase_floor_swapped_sign_fails():
+    frequency = sweep()
+    with pytest.raises(MeasureError, match="negative feedback"):
+        phase_floor(frequency, -lag_lead_loop(frequency))
 
 
 def test_phase_margin_bad_input_fails():
@@ -398,6 +485,43 @@ def test_post_pm_reports_worst_file(tmp_path, capsys, poles, worst):
     assert float(values["pm_deg"]) == float(values[f"pm_deg_{worst}"])
     assert float(values["pm_deg"]) == min(float(values["pm_deg_a"]), float(values["pm_deg_b"]))
     assert float(values["ugf_mhz"]) == float(values[f"ugf_mhz_{worst}"])
+
+
+@pytest.mark.parametrize("ratios, worst", [((10, 5), "a"), ((5, 10), "b")])
+def test_post_pm_reports_lowest_floor(tmp_path, capsys, ratios, worst):
+    for label, ratio in zip("ab", ratios):
+        frequency = sweep(40)
+        write_wrdata(tmp_path / f"{label}.txt", frequency, [lag_lead_loop(frequency, ratio)], names=["lg"])
+    status, out, _ = run_post(capsys, "pm", tmp_path / "a.txt", tmp_path / "b.txt", "--labels", "a,b")
+    assert status == 0
+    values = {name: float(value) for name, value in (line.split(" = ") for line in out.strip().split("\n"))}
+    assert values["pm_floor_deg"] == values[f"pm_floor_deg_{worst}"]
+    assert values["pm_floor_deg"] == min(values["pm_floor_deg_a"], values["pm_floor_deg_b"])
+    assert values["pm_floor_deg"] < values["pm_deg"]
+    assert values["floor_khz"] == values[f"floor_khz_{worst}"]
+    assert values["pm_floor_deg"] == pytest.approx(49.17, abs=0.1)
+
+
+@pytest.mark.parametrize("slow", ["deviation_p", "deviation_n"])
+def test_post_settle_reports_slower_output(tmp_path, capsys, slow):
+    time = numpy.linspace(0, 200e-6, 40001)
+    fast = decay(time, tau=2e-6)
+    late = decay(time, tau=10e-6) + numpy.where(time > 160e-6, 2e-3 * numpy.sin(2 * numpy.pi * 250e3 * time), 0)
+    vectors = [late, fast] if slow == "deviation_p" else [fast, late]
+    write_wrdata(tmp_path / "recovery.txt", time, vectors, names=["deviation_p", "deviation_n"])
+    status, out, _ = run_post(capsys, "settle", tmp_path / "recovery.txt", "--start", 100e-6, "--band", 10e-3,
+                              "--tail", 20e-6)
+    assert status == 0
+    values = {name: float(value) for name, value in (line.split(" = ") for line in out.strip().split("\n"))}
+    assert values["recovery_us"] == pytest.approx(10 * math.log(10), abs=0.01)
+    assert values["tail_pp_mv"] == pytest.approx(4.0, rel=0.02)
+
+
+def test_post_settle_needs_its_options(tmp_path, capsys):
+    time = numpy.linspace(0, 200e-6, 2001)
+    write_wrdata(tmp_path / "recovery.txt", time, [decay(time)], names=["deviation_p"])
+    status, out, err = run_post(capsys, "settle", tmp_path / "recovery.txt", "--start", 100e-6)
+    assert status != 0 and out == "" and "--band" in err
 
 
 def test_post_tian(tmp_path, capsys):

@@ -105,6 +105,36 @@ def dc_shift(time, value, operating_point, start, stop):
 
 
 @dataclass(frozen=True)
+class Settling:
+    time: float        # from start to the last exit from the band
+    settled: bool      # False when the waveform ends outside the band
+
+
+def settling_time(time, deviation, start, band):
+    """Time after start at which |deviation| last leaves the band, interpolated.
+
+    A waveform still outside the band at its last point has not settled, and
+    its settling time is the whole window after start.
+    """
+    time, deviation = _waveform(time, deviation)
+    if not band > 0:
+        raise MeasureError(f"band {band} must be positive")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:.6g} s lies outside the data ({time[0]:.6g} to {time[-1]:.6g} s)")
+    after = time >= start
+    window_time, magnitude = time[after], numpy.abs(deviation[after])
+    outside = numpy.flatnonzero(magnitude > band)
+    if outside.size == 0:
+        return Settling(0.0, True)
+    last = outside[-1]
+    if last == magnitude.size - 1:
+        return Settling(float(window_time[-1] - start), False)
+    share = (magnitude[last] - band) / (magnitude[last] - magnitude[last + 1])
+    crossing = window_time[last] + share * (window_time[last + 1] - window_time[last])
+    return Settling(float(crossing - start), True)
+
+
+@dataclass(frozen=True)
 class Margin:
     crossover_hz: float
     margin_deg: float
@@ -155,6 +185,32 @@ def phase_margin(frequency, loop_gain):
 
     worst = min(crossings, key=lambda crossing: crossing[1])
     return Margin(worst[0], worst[1], tuple(crossings))
+
+
+@dataclass(frozen=True)
+class Floor:
+    frequency_hz: float
+    margin_deg: float
+
+
+def phase_floor(frequency, loop_gain):
+    """Least distance of the phase from -180 degrees wherever |T| is at least 1.
+
+    The phase is unwrapped from the lowest frequency as in phase_margin, and
+    the unity crossings count with their interpolated margins, so the floor is
+    never above the phase margin. A loop whose floor lies well below its
+    margin is conditionally stable: an overload that compresses the gain can
+    move the crossing down to the frequency of the floor.
+    """
+    margin = phase_margin(frequency, loop_gain)
+    frequency = _real("frequency", frequency)
+    gain = numpy.asarray(loop_gain, dtype=complex)
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(gain)))
+    above = numpy.abs(gain) >= 1
+    candidates = [(float(f), float(180.0 + p)) for f, p in zip(frequency[above], phase[above])]
+    candidates += list(margin.crossings)
+    worst = min(candidates, key=lambda candidate: candidate[1])
+    return Floor(worst[0], worst[1])
 
 
 def tian_loop_gain(v_voltage_run, i_voltage_run, v_current_run, i_current_run, node="plus"):

@@ -4,8 +4,8 @@ import sys
 
 import numpy
 
-from waidrive.measure import (MeasureError, dc_shift, last_periods, peak_to_peak, phase_margin, thd_pct,
-                              tian_loop_gain)
+from waidrive.measure import (MeasureError, dc_shift, last_periods, peak_to_peak, phase_floor, phase_margin,
+                              settling_time, thd_pct, tian_loop_gain)
 
 
 SCALES = ("time", "frequency", "v-sweep", "i-sweep", "temp-sweep", "res-sweep")
@@ -127,7 +127,7 @@ def _window(time, options):
     return last_periods(time, options.frequency, options.periods)
 
 
-def _margin(path, options):
+def _loop_gain(path, options):
     frequency, vectors = read_wrdata(path, complex_values=True)
     if options.kind == "pm":
         gain = _pick(vectors, options.signal, path)
@@ -138,7 +138,7 @@ def _margin(path, options):
         if options.node is None:
             raise DataError("tian needs --node, the Vprobe terminal that Iprobe drives (plus or minus)")
         gain = tian_loop_gain(*[_pick(vectors, key, path) for key in keys], node=options.node)
-    return phase_margin(frequency, gain)
+    return phase_margin(frequency, gain), phase_floor(frequency, gain)
 
 
 def figures(options):
@@ -166,19 +166,52 @@ def figures(options):
         shift = dc_shift(time, value, options.operating_point * options.gain, start, stop)
         return [(options.name or "dc_shift_mv", options.scale * shift)]
 
+    if options.kind == "settle":
+        return _settle(paths, options)
+
     labels = options.labels.split(",") if options.labels else []
     if len(paths) > 1 and len(labels) != len(paths):
         raise DataError("give one label for each file with --labels")
-    margins = [_margin(path, options) for path in paths]
+    loops = [_loop_gain(path, options) for path in paths]
+    margins = [margin for margin, _ in loops]
+    floors = [floor for _, floor in loops]
     name = options.name or "pm_deg"
+    floor_name = name.replace("pm_", "pm_floor_", 1) if name.startswith("pm_") else name + "_floor"
     results = []
-    for label, margin in zip(labels, margins):
+    for label, margin, floor in zip(labels, margins, floors):
         results.append((f"{name}_{label}", margin.margin_deg))
         results.append((f"ugf_mhz_{label}", margin.crossover_hz / 1e6))
+        results.append((f"{floor_name}_{label}", floor.margin_deg))
+        results.append((f"floor_khz_{label}", floor.frequency_hz / 1e3))
     worst = min(margins, key=lambda margin: margin.margin_deg)
     results.append((name, worst.margin_deg))
     results.append(("ugf_mhz", worst.crossover_hz / 1e6))
+    lowest = min(floors, key=lambda floor: floor.margin_deg)
+    results.append((floor_name, lowest.margin_deg))
+    results.append(("floor_khz", lowest.frequency_hz / 1e3))
     return results
+
+
+def _settle(paths, options):
+    """Recovery after start of every vector in the files, the slowest, and the
+    largest p-p over the tail."""
+    if options.start is None or options.band is None or options.tail is None:
+        raise MeasureError("settle needs --start, --band and --tail")
+    waveforms = []
+    for path in paths:
+        time, vectors = read_wrdata(path)
+        waveforms += [(time, values) for values in vectors.values()]
+    settlings = [settling_time(time, values, options.start, options.band) for time, values in waveforms]
+    slowest = max(settlings, key=lambda settling: settling.time)
+    if not slowest.settled:
+        print(f"waidrive.post: an output is still outside +/-{options.band:g} V at the end, "
+              "so the recovery time is the whole window", file=sys.stderr)
+    tail = []
+    for time, values in waveforms:
+        if options.tail <= 0 or time[-1] - options.tail < options.start:
+            raise MeasureError(f"tail of {options.tail:g} s does not fit after start")
+        tail.append(peak_to_peak(time, values, time[-1] - options.tail, time[-1]))
+    return [("recovery_us", slowest.time * 1e6), ("tail_pp_mv", max(tail) * 1e3)]
 
 
 def _resolve(path):
@@ -192,9 +225,9 @@ def _parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m waidrive.post",
         description="Figures from ngspice wrdata files, printed as 'name = number'.")
-    parser.add_argument("kind", choices=["thd", "pp", "dc", "pm", "tian"],
+    parser.add_argument("kind", choices=["thd", "pp", "dc", "pm", "tian", "settle"],
                         help="thd, pp or dc of a transient vector; pm of a complex loop gain; "
-                             "tian from the four probe vectors")
+                             "tian from the four probe vectors; settle of deviations from the operating point")
     parser.add_argument("files", nargs="+", metavar="FILE",
                         help="wrdata file, relative to $SIGNOFF_DIR when that is set; "
                              "pm and tian take several and print the worst")
@@ -207,6 +240,8 @@ def _parser():
     parser.add_argument("--start", type=float, help="window start, s")
     parser.add_argument("--stop", type=float, help="window stop, s")
     parser.add_argument("--operating-point", type=float, help="operating-point value of the signal")
+    parser.add_argument("--band", type=float, help="settle: half-width of the band, V")
+    parser.add_argument("--tail", type=float, help="settle: length of the last stretch whose p-p is printed, s")
     parser.add_argument("--vectors", help="tian: v and i of the voltage run, then of the current run")
     parser.add_argument("--node", choices=["plus", "minus"],
                         help="tian: the Vprobe terminal that Iprobe drives and whose voltage is written")
