@@ -10,9 +10,10 @@ sys.path.insert(0, str(ROOT))
 import numpy  # noqa: E402
 
 from waidrive.ngshared import FAILURE, FALLBACK, ConvergenceError, NgspiceError, shared  # noqa: E402
-from waidrive.trim import LOAD_OHM, PIN_NAMES, TrimError, trim  # noqa: E402
+from waidrive.trim import LOAD_OHM, PIN_NAMES, TrimCode, TrimError, trim  # noqa: E402
 
 CODE_PARAMETERS = [f"{dac}_{pin}" for dac in ("dacp", "dacn") for pin in PIN_NAMES]
+ZERO = TrimCode(1, 0, 0)
 
 
 def environment(name):
@@ -51,7 +52,7 @@ class Continuation:
     segment. A reading counts only if the differential output moved less than SETTLED_V over the
     last microsecond of its segment. Where a resumed segment fails to converge (a few codes a sample,
     most at ff_cold), the deck is loaded again, which keeps the sample, and the transient starts
-    afresh from an operating point at that code.
+    afresh from an operating point at that code, or from code 0 where that fails too.
     """
 
     SEGMENT_S = 8e-6
@@ -106,7 +107,16 @@ class Continuation:
             if fresh:
                 raise
             self.restarts += 1
-            self._segment(fresh=True)
+            try:
+                self._segment(fresh=True)
+            except ConvergenceError:
+                # The operating point fails at some codes where code 0 converged, so the
+                # transient starts again at code 0 and steps to this code.
+                self.code = ZERO
+                self._segment(fresh=True)
+                self.code = code
+                self._apply(code)
+                self._segment(fresh=False)
         time = self.ngspice.vector("time")
         if time[-1] < self.end - self.SEGMENT_S / 10:
             raise ConvergenceError(f"the transient stopped at {time[-1]:.4g} s, short of {self.end:.4g} s")

@@ -52,3 +52,24 @@ def test_a_slow_output_is_not_a_reading(ngspice):
     continuation.read(TrimCode(1, 0, 0))
     with pytest.raises(ConvergenceError, match="not settled"):
         continuation.read(TrimCode(1, 15, 31))
+
+
+def test_a_failed_restart_steps_from_code_zero(ngspice, monkeypatch):
+    # every resumed segment fails, and so does a fresh operating point at any code but 0
+    continuation = bench.Continuation(ngspice, stand_in("2n"), VDD, "outp", "outn", "vcm")
+    continuation.read(TrimCode(1, 0, 0))
+    segment = bench.Continuation._segment
+    calls = []
+
+    def failing(self, fresh):
+        calls.append((fresh, self.code.value))
+        if len(calls) <= 2:
+            raise bench.ConvergenceError("stand-in failure")
+        segment(self, fresh)
+
+    monkeypatch.setattr(bench.Continuation, "_segment", failing)
+    code = TrimCode(-1, 3, 17)
+    reading, _ = continuation.read(code)
+    assert reading == pytest.approx(expected(code), abs=1e-6)
+    assert calls == [(False, code.value), (True, code.value), (True, 0), (False, code.value)]
+    assert continuation.restarts == 1
