@@ -30,3 +30,19 @@ datasheet:
 	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="..."'; exit 1; }
 	$(PYTHON) doc/tables.py --run "$(RUN)"
 	$(PYTHON) doc/plots.py --stamp "$(RUN)"
+
+# CROSSINGS OF THE CORNERS, outside CI, written to doc/crossings.md
+.PHONY: crossings
+crossings:
+	$(PYTHON) runs/crossings.py
+
+# DEVICE STRESS AND OUTPUT HEADROOM, outside CI, written to doc/stress.md and doc/headroom.md
+# The table is written even when signoff sim fails, and then says so.
+.PHONY: stress headroom
+stress:
+	@signoff sim runs/devices.toml stress --corner ff_cold --schematic --out build/stress; \
+	$(PYTHON) runs/stress.py --table doc/stress.md --run build/stress/spec/stress/ff_cold --status $$? --command "make $@"
+
+headroom:
+	@signoff sim runs/devices.toml headroom --corner ss_hot,ss_cold --schematic -j 2 --out build/headroom; \
+	$(PYTHON) runs/headroom.py --table doc/headroom.md --run build/headroom/spec/headroom --status $$? --command "make $@"
