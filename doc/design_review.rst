@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by reading and hand calculation. The
-table keeps each finding that held, its failing case, how severe it is, what the design now does,
-and the test or run that covers it. A run named "not yet run" is part of the corner work that
-follows the first cut, and stands in ``signoff/pending`` until it exists.
+The plan was reviewed twice before and during the first cut, by reading and hand calculation, and
+the first cut once more from its own loop-gain runs. The tables keep each finding that held, its
+failing case, how severe it is, what the design now does, and the test or run that covers it. A
+run named "not yet run" stands in ``signoff/pending`` until it exists.
 
 First review
 ------------
@@ -53,15 +53,18 @@ First review
      - Code pins at vdd put 3.6 V on gates at ff_cold.
      - major
      - trim_dac takes its code inputs through NMOS pass devices gated from an internal rail vsw
-       and runs its switch logic on vsw.
-     - Recorded largest Vgs and Vds at ff_cold: not yet run.
+       and runs its switch logic on vsw. A guard device holds the drain of the idle steering
+       device one Vgs under vsw, which the first stress run showed at 3.55 V from its gate.
+     - ``make stress`` records the largest Vgs, Vgd and Vds of every device at ff_cold on the
+       operating point and the start-up ramp in ``doc/stress.md``, and fails above the maxima.
    * - R6
      - Output headroom was budgeted at 0 C only, and the sinks leave saturation at ss_hot.
      - major
      - Headroom at both slow corners. M11 runs in weak inversion at 0.25 V with a large area on
        the source of M13.
-     - ``gm_load`` at ss_hot and ss_cold in CI. The recorded least vds - vdsat of M7, M9, M11
-       and M13 is not yet run.
+     - ``gm_load`` at ss_hot and ss_cold in CI. ``make headroom`` records the least vds - vdsat
+       of M7 to M14 and the common-mode sink units over the last period at both slow corners in
+       ``doc/headroom.md``.
    * - R7
      - The common-mode loop was budgeted on one capacitance, and crosses near the sense pole on
        the smallest one.
@@ -69,7 +72,9 @@ First review
      - cm_amp is shaped by a slow pair behind a low-pass and a small fast pair, and the mirror
        gives 8 times its output a side. The loop crosses near 1.1 MHz at tt with the floating loads,
        well below 8 MHz.
-     - ``pm_cm`` at every corner. On the extracted core: not yet run (no layout).
+     - ``pm_cm`` at every corner, five since the fast-hot corner was added, and ``make
+       crossings`` at the three crossings of the corners (``doc/crossings.md``). On the
+       extracted core: not yet run (no layout).
    * - R8
      - The offset budget left out the per-instance length and width spread and M19, M20.
      - minor
@@ -130,3 +135,29 @@ Second review
      - Not built. The mismatch runs must preset the blocking capacitors to the settled shift from
        the measured mean current and the dc output resistance, and iterate.
      - Pending with the recorded mismatch runs.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The common-mode loop comes within 21 to 27 degrees of -180 between 300 and 400 kHz while
+       its gain is still 15 to 21 dB. With open outputs on 10 pF and full drive, the outputs
+       stayed in a 2.6 V p-p common-mode oscillation near 250 kHz after the input stopped.
+     - major
+     - vcn is held by 10 pF in out_stage, which removes the extra lag that Cgd of M13 put into
+       the common-mode output impedance. cm_amp has a fast pair and two lag sections a decade
+       apart with a gm ratio of 12 in all.
+     - ``pm_cm`` prints ``pm_floor_deg``, the least distance from -180 degrees wherever the loop
+       gain exceeds one, held at 45 degrees or more by the project row ``pm_floor``. The
+       ``recovery`` bench drives open outputs on 10 pF at full scale for 100 us and must be back
+       within 10 mV in 50 us, with under 10 mV p-p at the end. ``make crossings`` runs pm_cm at
+       the three crossings.

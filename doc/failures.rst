@@ -107,6 +107,64 @@ bias mirror, so the unit currents depended on the code and settled with the weak
 Fix: none in the circuit. The keepers stay, which restore the inputs to vsw with no static
 current. Keeping logic and bias on one rail remains a weakness of trim_dac.
 
+Common-mode limit cycle on open outputs
+---------------------------------------
+
+With both electrodes lifted, so that each output saw only 10 pF, full drive for 200 us left the
+first cut's outputs in a common-mode oscillation near 250 kHz, 2.6 V p-p, for the whole 100 us
+after the input went to zero, at tt and again at reltol 1e-5 with 10 ns steps. At ss_hot the same
+run recovered in 22 us. These runs are the ones recorded in the review of the first cut (finding
+R11). On the first cut's own loop gains, with the floating loads, the phase came within 27
+degrees of -180 at 316 kHz at tt while the gain there was still 15 to 21 dB. We measured the
+floor of that loop again with open outputs on 10 pF: 29 degrees at tt and 23 degrees at ff_hot.
+
+Cause: two things added up.
+
+- cm_amp was one lag-lead section with a 17:1 gm ratio, which adds up to 63 degrees of lag on
+  top of the output pole.
+- The common-mode output impedance had 20 to 30 degrees more lag than any RC network can give
+  (-114 degrees at 630 kHz, with the loop opened and vcmc held). Cgd of the 8 M13 and M14 units
+  couples the output common mode onto vcn, which the bias diode holds only through its 1/gm, so
+  the cascode gate and with it the sink current follow the outputs. Holding vcn with an ideal
+  20 pF brought the impedance back to -84 degrees.
+
+Fix: vcn is held by 10 pF of MIM in out_stage, and cm_amp has a fast pair and two lag sections a
+decade apart (gm 1 : 2 : 9, poles near 28 kHz and 2.7 kHz at tt), with the fast gm raised by half,
+so the ratio is 12 at the dc gm of the first cut. We reached it in four attempts, each judged on
+the floor of float 500 Ohm, grounded 500 Ohm and open 10 pF loads at the five corners:
+
+1. One section with the lag capacitor doubled (pole near 7 kHz): the floor was 40 to 47 degrees
+   with floating loads at ff_hot and 47 degrees with the centre grounded at ss_cold. The lag
+   pole moves by 2.5 times between ss_cold and ff_hot with rhigh and cmim, so no single pole
+   fits both ends.
+2. Two sections at the first cut's fast gm (ratio 18): floating loads 55 degrees at worst, but
+   open outputs 37 degrees at ff_hot.
+3. Two sections with the fast gm raised by half (ratio 12) and a 7 pF slow capacitor: 51.6
+   degrees at worst over the three loads and five corners. The recovery bench then read
+   50.05 us at ss_cold, against 50 us. The slow filter holds the mean common mode of the
+   clipped burst (up to 0.3 V, because the rails are not symmetric about vcm) and lets it go
+   with its RC over 1 + 9/3.
+4. The slow capacitor cut to 5.3 pF: recovery 40.8 us at ss_cold and 36.6 us at tt, with the
+   floor 53 degrees at worst on the four loads of pm_cm and 49 degrees with open outputs at
+   ff_hot.
+
+The floor of each load is now a figure of pm_cm (``pm_floor_deg``), and the recovery bench
+repeats the open-output case at every corner.
+
+Gate to drain of the DAC steering device
+----------------------------------------
+
+The first ``make stress`` run found 3.55 V from gate to drain on Xsteer of both DACs at ff_cold,
+on the operating point with the DACs at code 0. The process specification gives the 3.3 V maximum
+as VGS, and we hold gate to drain to the same oxide limit.
+
+Cause: in the sink sense the source mirror carries no current, so its input floats up to vdd,
+while Xsteer holds its gate at 0 V.
+
+Fix: a guard NMOS, gated from vsw, sits between Xsteer and the mirror input and keeps Xsteer's
+drain one Vgs under vsw (2.3 V at ff_cold). The DAC currents at codes 1, 25 and 406 moved by less
+than 0.02% in an operating point of the DAC with its bias.
+
 Benches
 -------
 

@@ -1,6 +1,7 @@
 """Plots for the datasheet, drawn from the run folders that signoff leaves in build/."""
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -12,7 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from waidrive.measure import last_periods, phase_margin, tian_loop_gain  # noqa: E402
 from waidrive.post import read_wrdata  # noqa: E402
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = tuple(corner["name"] for corner in
+                tomllib.loads((ROOT / "signoff/waidrive.limits.toml").read_text())["corner"])
 LOADS = ("float500", "ground500", "float2k7", "ground2k7")
 
 
@@ -74,6 +77,25 @@ def loops(runs, target, stamp):
     figure.savefig(target / "loop_gain.png", dpi=90)
 
 
+def recovery(runs, target, stamp):
+    figure, axis = plt.subplots(figsize=(8, 3))
+    for corner in CORNERS:
+        path = runs / "recovery" / corner / "recovery.txt"
+        if not path.is_file():
+            continue
+        time, vectors = read_wrdata(path)
+        deviation = numpy.max(numpy.abs(numpy.vstack(list(vectors.values()))), axis=0)
+        keep = time >= 95e-6
+        axis.semilogy((time[keep] - 100e-6) * 1e6, numpy.maximum(deviation[keep], 1e-5) * 1e3, label=corner)
+    axis.axhline(10, color="grey", linewidth=0.5)
+    axis.set_xlabel("time after the burst (us)")
+    axis.set_ylabel("larger output deviation (mV)")
+    axis.legend(fontsize=7)
+    axis.set_title(f"Recovery of open outputs on 10 pF after a full-scale burst ({stamp})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target / "recovery.png", dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", nargs="?", default="build/signoff/waidrive/spec", help="signoff's spec folder")
@@ -84,6 +106,7 @@ def main():
     target.mkdir(exist_ok=True)
     output_current(runs, target, options.stamp)
     loops(runs, target, options.stamp)
+    recovery(runs, target, options.stamp)
 
 
 if __name__ == "__main__":
