@@ -114,9 +114,13 @@ With both electrodes lifted, so that each output saw only 10 pF, full drive for 
 first cut's outputs in a common-mode oscillation near 250 kHz, 2.6 V p-p, for the whole 100 us
 after the input went to zero, at tt and again at reltol 1e-5 with 10 ns steps. At ss_hot the same
 run recovered in 22 us. These runs are the ones recorded in the review of the first cut (finding
-R11). On the first cut's own loop gains, with the floating loads, the phase came within 27
-degrees of -180 at 316 kHz at tt while the gain there was still 15 to 21 dB. We measured the
-floor of that loop again with open outputs on 10 pF: 29 degrees at tt and 23 degrees at ff_hot.
+R11). The recovery bench, run on the first cut (commit ceafb76) with ``signoff sim
+signoff/waidrive.toml recovery --corner tt,ss_hot``, gave the same: at tt the outputs were still
+oscillating at the end, with 2629 mV p-p over the last 20 us, and at ss_hot they were back in
+22.0 us. On the first cut's own loop gains, with the floating loads, the phase came within 27
+degrees of -180 at 316 kHz at tt while the gain there was still 15 to 21 dB. With open outputs on
+10 pF the floor of that loop was 29 degrees at tt and 23 degrees at ff_hot, in a scratch run of
+the pm_cm probe with that load (the scratch decks are not kept).
 
 Cause: two things added up.
 
@@ -131,7 +135,8 @@ Cause: two things added up.
 Fix: vcn is held by 10 pF of MIM in out_stage, and cm_amp has a fast pair and two lag sections a
 decade apart (gm 1 : 2 : 9, poles near 28 kHz and 2.7 kHz at tt), with the fast gm raised by half,
 so the ratio is 12 at the dc gm of the first cut. We reached it in four attempts, each judged on
-the floor of float 500 Ohm, grounded 500 Ohm and open 10 pF loads at the five corners:
+the floor of float 500 Ohm, grounded 500 Ohm and open 10 pF loads at the five corners, in the
+same scratch runs:
 
 1. One section with the lag capacitor doubled (pole near 7 kHz): the floor was 40 to 47 degrees
    with floating loads at ff_hot and 47 degrees with the centre grounded at ss_cold. The lag

@@ -11,7 +11,9 @@ Sub 0.1% THD Current Driver for Electrical Impedance Tomography", Section II). A
 transconductance stage forces the input across Rin = 11 kOhm with flipped-voltage-follower
 feedback, and its feedback pair is mirrored 1:11 into a cascoded output stage. The isolated
 common-mode loop copies the outputs through two unity-gain buffers onto a resistor pair and closes
-through a third amplifier, so it does not load the outputs.
+through a third amplifier, so it does not load the outputs. That amplifier has a fast pair and two
+slow pairs behind low-passes a decade apart, so the loop keeps 45 degrees of phase wherever its
+gain exceeds one, with the load centre floating, grounded or with the electrodes lifted.
 
 ```
             +----------+  vfp,vfn  +-----------+ outp ---+--------------> electrode (10 nF)
@@ -77,6 +79,9 @@ On a fresh machine:
 | `make test` | what CI runs: the unit tests, the open items, then `signoff run` on each configuration in `signoff/` |
 | `make gmid` | sweeps the kit's sg13_hv devices into gm/ID tables in `build/gmid/` |
 | `make datasheet RUN="..."` | writes the results tables of the README and the datasheet, and the datasheet's plots, from the last whole run in `build/` |
+| `make crossings` | runs each block's shortest bench at the three crossings of the corners into `doc/crossings.md` (outside CI) |
+| `make stress` | the largest Vgs, Vgd and Vds of every device at ff_cold into `doc/stress.md`, failing above the process maxima (outside CI) |
+| `make headroom` | the least vds - vdsat of the output devices at both slow corners into `doc/headroom.md` (outside CI) |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -114,5 +119,6 @@ and the trim search spends about ten seconds of each sample on its first operati
 | `waidrive/` | the trim procedure, the measurements and the ngspice shared-library wrapper |
 | `gmid/` | the gm/ID sweep of the kit |
 | `signoff/` | the configuration, the locked limits and the open items |
+| `runs/` | the recorded runs outside CI: their configurations (which include `signoff/waidrive.toml`) and the scripts that write their tables |
 | `tests/` | unit tests, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures, and the scripts of the datasheet's tables and plots |
