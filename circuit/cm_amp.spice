@@ -9,7 +9,7 @@ XFASTN vcmc inn tailf vdd sg13_hv_pmos w=12u l=0.5u
 * MID PAIR
 * twice the fast gm behind a pole near 28 kHz at tt
 XTAILM tailm vbuf vdd vdd sg13_hv_pmos w=2.75u l=3.5u    ; 1.83 uA
-XMIDP dump lagm tailm vdd sg13_hv_pmos w=30u l=0.5u ng=4
+XMIDP dump lagm tailm vdd sg13_hv_pmos w=30u l=0.5u ng=4    ; 15 nA a square, as the slow pair
 XMIDN vcmc inn tailm vdd sg13_hv_pmos w=30u l=0.5u ng=4
 
 * SLOW PAIR
@@ -30,9 +30,10 @@ XRM4 m3 lagm vss rhigh w=0.5u l=210u b=0
 XCM lagm vss cap_cmim w=37u l=37u    ; 2.0 pF
 
 * SLOW FILTER
-* The two lag sections are a decade apart and split the gain ratio of 12 unevenly, so the
-* lag stays under 45 degrees wherever the loop gain exceeds one: below 5 kHz with the load
-* centre grounded, and near 60 kHz and 200 kHz with open and floating outputs.
+* The two lag sections are a decade apart and split the gain ratio of 12 unevenly, so the loop
+* phase stays 45 degrees from -180 wherever the loop gain exceeds one: near 4 kHz with the load
+* centre grounded, and near 60 kHz and 200 kHz with open and floating outputs, where the output
+* pole adds its own lag.
 XRS1 inp s1 vss rhigh w=0.5u l=210u b=0    ; 10.9 MOhm in all
 XRS2 s1 s2 vss rhigh w=0.5u l=210u b=0
 XRS3 s2 s3 vss rhigh w=0.5u l=210u b=0
