@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waidrive.measure import last_periods, phase_margin, tian_loop_gain  # noqa: E402
+from waidrive.measure import last_periods, phase_floor, phase_margin, tian_loop_gain  # noqa: E402
 from waidrive.post import read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,12 +64,15 @@ def loops(runs, target, stamp):
             continue
         frequency, gain = loop_gain(path)
         margin = phase_margin(frequency, gain)
-        text = f"{label}, {margin.margin_deg:.0f} deg"
+        floor = phase_floor(frequency, gain)
+        text = f"{label}, {margin.margin_deg:.0f} deg, floor {floor.margin_deg:.0f} deg"
         magnitude.semilogx(frequency, 20 * numpy.log10(numpy.abs(gain)), label=text)
         phase.semilogx(frequency, numpy.degrees(numpy.unwrap(numpy.angle(gain))))
     magnitude.axhline(0, color="grey", linewidth=0.5)
     magnitude.set_ylabel("loop gain (dB)")
     magnitude.legend(fontsize=7)
+    phase.axhline(-135, color="grey", linewidth=0.5, linestyle=":")
+    phase.set_ylim(-360, 45)
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     figure.suptitle(f"Loop gains at tt, Tian probe ({stamp})", fontsize=8)
