@@ -1,4 +1,3 @@
-import argparse
 import os
 import re
 import sys
@@ -184,18 +183,8 @@ def record(options):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Least vds - vdsat of the output devices at both slow corners. "
-                                     "Without --table it runs as the post script of the headroom bench.")
-    parser.add_argument("--table", help="Markdown file to write")
-    parser.add_argument("--run", help="folder that holds one run folder a corner")
-    parser.add_argument("--status", type=int, default=0, help="exit status of signoff sim")
-    parser.add_argument("--command", default="make headroom", help="command named in the table")
-    options = parser.parse_args(argv)
-    if options.table is None:
-        return post()
-    if options.run is None:
-        parser.error("--table needs --run")
-    return record(options)
+    return report.main(argv, "Least vds - vdsat of the output devices at both slow corners.",
+                       "folder that holds one run folder a corner", "make headroom", post, record)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import argparse
 import os
 import subprocess
 
@@ -37,3 +38,19 @@ def log_tail(folder, count=8):
 def write(path, lines):
     with open(path, "w") as handle:
         handle.write("\n".join(lines).rstrip() + "\n")
+
+
+def main(argv, description, run_help, command, post, record):
+    """Entry of a recorded run's script: the bench's post script without --table, else the table."""
+    parser = argparse.ArgumentParser(description=description + " Without --table it runs as the post "
+                                     "script of its bench.")
+    parser.add_argument("--table", help="Markdown file to write")
+    parser.add_argument("--run", help=run_help)
+    parser.add_argument("--status", type=int, default=0, help="exit status of signoff sim")
+    parser.add_argument("--command", default=command, help="command named in the table")
+    options = parser.parse_args(argv)
+    if options.table is None:
+        return post()
+    if options.run is None:
+        parser.error("--table needs --run")
+    return record(options)

@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import sys
@@ -173,18 +172,8 @@ def record(options):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Peak terminal voltages of every device against the kit's maxima. "
-                                     "Without --table it runs as the post script of the stress bench.")
-    parser.add_argument("--table", help="Markdown file to write")
-    parser.add_argument("--run", help="run folder of the stress bench at ff_cold")
-    parser.add_argument("--status", type=int, default=0, help="exit status of signoff sim")
-    parser.add_argument("--command", default="make stress", help="command named in the table")
-    options = parser.parse_args(argv)
-    if options.table is None:
-        return post()
-    if options.run is None:
-        parser.error("--table needs --run")
-    return record(options)
+    return report.main(argv, "Peak terminal voltages of every device against the kit's maxima.",
+                       "run folder of the stress bench at ff_cold", "make stress", post, record)
 
 
 if __name__ == "__main__":
