@@ -113,7 +113,7 @@ Xsteer guard gate_source sum vss sg13_hv_nmos w=48u l=2u
 * In the sink sense the idle source mirror floats its input up to vdd while Xsteer holds 0 V on
 * its gate, which put 3.55 V from gate to drain at ff_cold. The guard keeps that drain one Vgs
 * under vsw, 2.3 V there, and leaves the unit currents as they were.
-Xsteer_guard mirror_cascode vsw guard vss sg13_hv_nmos w=48u l=0.6u   ; 1.1 V at full scale, ss_cold
+Xsteer_guard mirror_cascode vsw guard vss sg13_hv_nmos w=48u l=0.6u   ; width of Xsteer, guard at 1.1 V at full scale, ss_cold
 Xsink_on vcas sign_off gate_sink vss sg13_hv_nmos w=2u l=0.6u
 Xsink_off gate_sink sign_on vss vss sg13_hv_nmos w=0.5u l=0.6u
 Xsource_on vcas sign_on gate_source vss sg13_hv_nmos w=2u l=0.6u
