@@ -20,3 +20,7 @@ RNF3 dacn_f3 0 1k
 RNF2 dacn_f2 0 1k
 RNF1 dacn_f1 0 1k
 RNF0 dacn_f0 0 1k
+
+* TRIM PIN
+* low in use, through 1 kOhm
+RTRIM trim 0 1k

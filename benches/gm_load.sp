@@ -5,7 +5,7 @@ waidrive gm_load: the same 1 V p-p input into 500 Ohm and into 2.7 kOhm, one tra
 .include benches/code_zero.inc
 
 .param amp=0.25 rload_low=500 rload_high=2.7k
-.param vop1=1.32 von1=1.32 vlp1=1.32 vln1=1.32 vop2=1.32 von2=1.32 vlp2=1.32 vln2=1.32
+.param vop1=1.32 von1=1.32 vlp1=1.32 vln1=1.32 vop2=1.32 von2=1.32 vlp2=1.32 vln2=1.32 vfp1=1.32 vfn1=1.32 vfp2=1.32 vfn2=1.32
 .csparam amp={amp} rload_low={rload_low} rload_high={rload_high}
 
 * INPUT
@@ -18,7 +18,7 @@ RSN sn vinn 1k
 * COPY ON 500 OHM
 XLOW vinp vinn outp1 outn1 vcm ibias
 + dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0
-+ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0
++ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 trim
 + vdd 0 waidrive
 CBP1 outp1 lp1 10n
 CBN1 outn1 ln1 10n
@@ -32,7 +32,7 @@ IBIAS2 vdd ibias2 10u
 RBIAS2 vdd ibias2 20meg
 XHIGH vinp vinn outp2 outn2 vcm ibias2
 + dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0
-+ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0
++ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 trim
 + vdd 0 waidrive
 CBP2 outp2 lp2 10n
 CBN2 outn2 ln2 10n
@@ -41,8 +41,11 @@ RLP2 lp2 0 1g
 RLN2 ln2 0 1g
 
 * STEADY-STATE START
+* the servo's filter starts at its operating point, as it stays under the sine
 .ic v(outp1)={vop1} v(outn1)={von1} v(lp1)={vlp1} v(ln1)={vln1}
+.ic v(xlow.xloops.xservo.fp)={vfp1} v(xlow.xloops.xservo.fn)={vfn1}
 .ic v(outp2)={vop2} v(outn2)={von2} v(lp2)={vlp2} v(ln2)={vln2}
+.ic v(xhigh.xloops.xservo.fp)={vfp2} v(xhigh.xloops.xservo.fn)={vfn2}
 
 * OPERATING-POINT GUESS
 * the outputs start at vcm, so that the solver does not settle on the unstable state with the
@@ -60,6 +63,10 @@ let vdiff1_op = v(outp1)-v(outn1)
 let vcm1_op = (v(outp1)+v(outn1))/2
 let vdiff2_op = v(outp2)-v(outn2)
 let vcm2_op = (v(outp2)+v(outn2))/2
+let vfp1_op = v(xlow.xloops.xservo.fp)
+let vfn1_op = v(xlow.xloops.xservo.fn)
+let vfp2_op = v(xhigh.xloops.xservo.fp)
+let vfn2_op = v(xhigh.xloops.xservo.fn)
 
 * GM AT 80 KHZ INTO EACH LOAD
 ac lin 1 80k 80k
@@ -87,6 +94,14 @@ alterparam vop2 = $&vp02
 alterparam von2 = $&vn02
 alterparam vlp2 = $&vl02
 alterparam vln2 = $&vm02
+let vfp1_op = op1.vfp1_op
+let vfn1_op = op1.vfn1_op
+alterparam vfp1 = $&vfp1_op
+alterparam vfn1 = $&vfn1_op
+let vfp2_op = op1.vfp2_op
+let vfn2_op = op1.vfn2_op
+alterparam vfp2 = $&vfp2_op
+alterparam vfn2 = $&vfn2_op
 reset
 alter VSP sin = [ 1.2 $&amp 80k 0 0 90 ]
 alter VSN sin = [ 1.2 -$&amp 80k 0 0 90 ]

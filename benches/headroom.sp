@@ -4,7 +4,7 @@ waidrive headroom: vds - vdsat of the output devices at full scale into 2.7 kOhm
 .include benches/supply.inc
 .include benches/code_zero.inc
 
-.param amp=0.25 rload=2.7k vop=1.32 von=1.32 vlp=1.32 vln=1.32
+.param amp=0.25 rload=2.7k vop=1.32 von=1.32 vlp=1.32 vln=1.32 vfp=1.32 vfn=1.32
 .csparam amp={amp} rload={rload}
 
 * INPUT
@@ -16,7 +16,7 @@ RSN sn vinn 1k
 
 XDUT vinp vinn outp outn vcm ibias
 + dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0
-+ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0
++ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 trim
 + vdd 0 waidrive
 
 * LOAD
@@ -27,7 +27,9 @@ RLP lp 0 1g
 RLN ln 0 1g
 
 * STEADY-STATE START
+* the servo's filter starts at its operating point, as it stays under the sine
 .ic v(outp)={vop} v(outn)={von} v(lp)={vlp} v(ln)={vln}
+.ic v(xdut.xloops.xservo.fp)={vfp} v(xdut.xloops.xservo.fn)={vfn}
 
 * OPERATING-POINT GUESS
 .nodeset v(outp)=1.32 v(outn)=1.32
@@ -42,6 +44,8 @@ alter VSN sin = [ 1.2 0 80k 0 0 90 ]
 op
 let vdiff_op = v(outp)-v(outn)
 let vcm_op = (v(outp)+v(outn))/2
+let vfp_op = v(xdut.xloops.xservo.fp)
+let vfn_op = v(xdut.xloops.xservo.fn)
 
 * GM AT 80 KHZ INTO THE LOAD
 ac lin 1 80k 80k
@@ -59,6 +63,10 @@ alterparam vop = $&vp0
 alterparam von = $&vn0
 alterparam vlp = $&vl0
 alterparam vln = $&vm0
+let vfp_op = op1.vfp_op
+let vfn_op = op1.vfn_op
+alterparam vfp = $&vfp_op
+alterparam vfn = $&vfn_op
 reset
 alter VSP sin = [ 1.2 $&amp 80k 0 0 90 ]
 alter VSN sin = [ 1.2 -$&amp 80k 0 0 90 ]

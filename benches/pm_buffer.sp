@@ -28,6 +28,11 @@ IPROBE 0 a1_load dc 0 ac 0
 LCM cm_drv cm_load 1meg
 CCM cm_load 0 1
 VTC vf_drv vf_load 0
+* The servo loop also runs through A1 and is held at ac the same way. pm_servo checks it.
+LSERVOP a1_drv servo_p 1g
+LSERVON bn servo_n 1g
+CSERVOP servo_p 0 1
+CSERVON servo_n 0 1
 
 * OPERATING-POINT GUESS
 * the outputs start at vcm, so that the solver does not settle on the unstable state with the

@@ -18,8 +18,8 @@ RSP1 sin vinp1 1k
 RSN1 sin vinn1 1k
 XDUT1 vinp1 vinn1 outp1 outn1 vcm1 ibias1
 + dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0
-+ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0
-+ vf1 vf1 cm_drv1 cm_load1 a1_1 a1_1 vdd 0 waidrive_loops
++ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 trim
++ vf1 vf1 cm_drv1 cm_load1 a1_1 a1_1 a1_1 bn1 bn1 vdd 0 waidrive_loops
 CBP1 outp1 lp1 10n
 CBN1 outn1 ln1 10n
 RL1 lp1 ln1 500
@@ -36,8 +36,8 @@ RSP2 sin vinp2 1k
 RSN2 sin vinn2 1k
 XDUT2 vinp2 vinn2 outp2 outn2 vcm2 ibias2
 + dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0
-+ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0
-+ vf2 vf2 cm_drv2 cm_load2 a1_2 a1_2 vdd 0 waidrive_loops
++ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 trim
++ vf2 vf2 cm_drv2 cm_load2 a1_2 a1_2 a1_2 bn2 bn2 vdd 0 waidrive_loops
 CBP2 outp2 lp2 10n
 CBN2 outn2 ln2 10n
 RLP2 lp2 0 250
@@ -53,8 +53,8 @@ RSP3 sin vinp3 1k
 RSN3 sin vinn3 1k
 XDUT3 vinp3 vinn3 outp3 outn3 vcm3 ibias3
 + dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0
-+ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0
-+ vf3 vf3 cm_drv3 cm_load3 a1_3 a1_3 vdd 0 waidrive_loops
++ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 trim
++ vf3 vf3 cm_drv3 cm_load3 a1_3 a1_3 a1_3 bn3 bn3 vdd 0 waidrive_loops
 CBP3 outp3 lp3 10n
 CBN3 outn3 ln3 10n
 RL3 lp3 ln3 2700
@@ -71,8 +71,8 @@ RSP4 sin vinp4 1k
 RSN4 sin vinn4 1k
 XDUT4 vinp4 vinn4 outp4 outn4 vcm4 ibias4
 + dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0
-+ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0
-+ vf4 vf4 cm_drv4 cm_load4 a1_4 a1_4 vdd 0 waidrive_loops
++ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 trim
++ vf4 vf4 cm_drv4 cm_load4 a1_4 a1_4 a1_4 bn4 bn4 vdd 0 waidrive_loops
 CBP4 outp4 lp4 10n
 CBN4 outn4 ln4 10n
 RLP4 lp4 0 1350

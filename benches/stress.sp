@@ -20,7 +20,7 @@ RSN sn vinn 1k
 
 XDUT vinp vinn outp outn vcm ibias
 + dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0
-+ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0
++ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 trim
 + vdd 0 waidrive
 
 * LOAD
@@ -47,11 +47,13 @@ write stress_op.raw
 save vdd ibias vcm vinp vinn outp outn lp ln
 save dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0
 save dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0
-save xdut.bp xdut.vcmc xdut.vf
+save xdut.bp xdut.bn xdut.vcmc xdut.vf trim
 save xdut.xloops.vbn xdut.xloops.vbp xdut.xloops.vbuf xdut.xloops.vcg xdut.xloops.vcn
 save xdut.xloops.vcp xdut.xloops.vdac xdut.xloops.vfn xdut.xloops.xn xdut.xloops.xp
 save xdut.xloops.xbias.g1 xdut.xloops.xtc.yn xdut.xloops.xtc.yp
-save xdut.xloops.xcore.bn xdut.xloops.xcore.mid
+save xdut.xloops.xcore.mid xdut.xloops.vbs
+save xdut.xloops.xservo.fp xdut.xloops.xservo.fn xdut.xloops.xservo.sp xdut.xloops.xservo.sn
+save xdut.xloops.xservo.tail xdut.xloops.xservo.vsw xdut.xloops.xservo.trim_on xdut.xloops.xservo.trim_off
 save xdut.xloops.xcore.xa1.mirror xdut.xloops.xcore.xa1.tail
 save xdut.xloops.xcore.xa2.mirror xdut.xloops.xcore.xa2.tail
 save xdut.xloops.xcore.xa3.dump xdut.xloops.xcore.xa3.lagm xdut.xloops.xcore.xa3.lags

@@ -10,10 +10,13 @@ sys.path.insert(0, str(ROOT))
 import numpy  # noqa: E402
 
 from waidrive.ngshared import FAILURE, FALLBACK, ConvergenceError, NgspiceError, shared  # noqa: E402
-from waidrive.trim import LOAD_OHM, PIN_NAMES, TrimCode, TrimError, trim  # noqa: E402
+from waidrive.trim import PIN_NAMES, TrimCode, TrimError, trim  # noqa: E402
 
 CODE_PARAMETERS = [f"{dac}_{pin}" for dac in ("dacp", "dacn") for pin in PIN_NAMES]
 ZERO = TrimCode(1, 0, 0)
+TRIM_TEMPERATURE = 27
+DRIFT_TEMPERATURES = (0, 85)
+DRIFT_VDD = 3.0
 
 
 def environment(name):
@@ -52,7 +55,8 @@ class Continuation:
     segment. A reading counts only if the differential output moved less than SETTLED_V over the
     last microsecond of its segment. Where a resumed segment fails to converge (a few codes a sample,
     most at ff_cold), the deck is loaded again, which keeps the sample, and the transient starts
-    afresh from an operating point at that code, or from code 0 where that fails too.
+    afresh from an operating point at that code, or from code 0 where that fails too. The trim pin
+    is set with the code at every reading.
     """
 
     SEGMENT_S = 8e-6
@@ -65,6 +69,7 @@ class Continuation:
         self.end = 0.0
         self.restarts = 0
         self.code = None
+        self.trim_pin = 1
 
     def _run(self, text):
         start = len(self.ngspice.output)
@@ -78,10 +83,9 @@ class Continuation:
             raise ConvergenceError(f"'{text}': the operating point converged only through the transient fallback")
 
     def _apply(self, code):
-        for pin, level in code.pins().items():
-            printed = self.ngspice.command(f"alter v{pin} dc = {level * self.vdd:g}")
-            if any(re.search(r"error|no such", line, re.I) for line in printed):
-                raise NgspiceError(f"alter v{pin}: {' '.join(printed)}")
+        levels = {**code.pins(), "trim": self.trim_pin}
+        for pin, level in levels.items():
+            alter(self.ngspice, f"v{pin}", "dc", level * self.vdd)
 
     def _segment(self, fresh):
         self.end = self.SEGMENT_S if fresh else self.end + self.SEGMENT_S
@@ -96,9 +100,10 @@ class Continuation:
         self._apply(self.code)
         self.ngspice.command("save " + " ".join(f"v({node})" for node in self.nodes))
 
-    def read(self, code):
+    def read(self, code, trim_pin=1):
         fresh = self.end == 0
         self.code = code
+        self.trim_pin = trim_pin
         if not fresh:
             self._apply(code)
         try:
@@ -129,6 +134,35 @@ class Continuation:
         return float(difference[-1]), float((outp[-1] + outn[-1]) / 2 - vcm[-1])
 
 
+def alter(ngspice, device, parameter, value):
+    printed = ngspice.command(f"alter {device} {parameter} = {value:g}")
+    if any(re.search(r"error|no such", line, re.I) for line in printed):
+        raise NgspiceError(f"alter {device}: {' '.join(printed)}")
+
+
+def measure_drift(continuation, code, outp, outn):
+    """Largest differential output at 0 C and 85 C on open outputs at 3.0 V, with the code found at 27 C.
+
+    The test load is made 1 TOhm, an open circuit beside Rdm. Each temperature is an operating
+    point of the whole macro by gmin stepping, 5 to 10 s at reltol 1e-6. Reltol stays at 1e-6
+    because at 1e-4 the 0 C point of a tt sample converged only through the transient fallback,
+    3 mV away from the stepped solution. The fallback is refused like any other failure.
+    """
+    ngspice = continuation.ngspice
+    ngspice.command("delete all")
+    continuation.vdd = DRIFT_VDD
+    continuation.trim_pin = 0
+    continuation._apply(code)
+    alter(ngspice, "vdd", "dc", DRIFT_VDD)
+    alter(ngspice, "rtest", "resistance", 1e12)
+    outputs = []
+    for temperature in DRIFT_TEMPERATURES:
+        ngspice.command(f"option temp={temperature}")
+        ngspice.op()
+        outputs.append(ngspice.value(f"v({outp})") - ngspice.value(f"v({outn})"))
+    return max(abs(output) for output in outputs), outputs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim search on the transistor macro, one sample a run.")
     parser.add_argument("--circuit", default="benches/trim_circuit.sp", help="testbench circuit")
@@ -156,6 +190,7 @@ def main(argv=None):
     os.chdir(ROOT)
     ngspice = shared()
     vdd = float(environment("SIGNOFF_VDD"))
+    temperature = float(environment("SIGNOFF_TEMP"))
     try:
         ngspice.load_osdi()
     except NgspiceError as error:
@@ -163,17 +198,34 @@ def main(argv=None):
         return 1
 
     common_mode = {}
+    taken = []
     continuation = Continuation(ngspice, lines, vdd, options.outp, options.outn, options.vcm)
 
-    def read(code):
-        reading, error = continuation.read(code)
-        if code.value == 0:
+    def read(code, trim_pin=1):
+        reading, error = continuation.read(code, trim_pin)
+        taken.append(code)
+        if code.value == 0 and trim_pin:
             common_mode["error"] = error
-        print(f"{code.value:+4d}  coarse {code.coarse:2d}  fine {code.fine:2d}  {reading * 1e3:+.4f} mV", file=log)
+        print(f"{code.value:+4d}  coarse {code.coarse:2d}  fine {code.fine:2d}  trim {trim_pin}  "
+              f"{reading * 1e3:+.4f} mV", file=log)
         return reading
 
+    def read_in_use(code):
+        # The servo filter holds its voltages once the pin is low, so a code step taken together with
+        # the release would keep the servo's share of the step for 0.1 ms, far slower than the settle
+        # check can see. The kept code is therefore settled with the pin high before the release.
+        if (continuation.code, continuation.trim_pin) != (code, 1):
+            read(code)
+        return read(code, trim_pin=0)
+
+    # Only the tt corner trims at 27 C, so the drift of a room-temperature trim is measured there alone
+    drift_v = None
     try:
-        result = trim(read)
+        result = trim(read, read_in_use=read_in_use)
+        if temperature == TRIM_TEMPERATURE:
+            drift_v, outputs = measure_drift(continuation, result.code, options.outp, options.outn)
+            for degrees, voltage in zip(DRIFT_TEMPERATURES, outputs):
+                print(f"open outputs, {DRIFT_VDD:g} V, {degrees} C: {voltage * 1e3:+.4f} mV", file=log)
     except (NgspiceError, TrimError) as error:
         print(f"trim: {sample}: {error}", file=sys.stderr)
         return 1
@@ -182,11 +234,13 @@ def main(argv=None):
         with open(folder / "trim.ngspice.log", "w") as output:
             output.write("\n".join(ngspice.output) + "\n")
 
-    print(f"offset_ua = {abs(result.offset_reading) / LOAD_OHM * 1e6:.6g}")
-    print(f"residual_na = {abs(result.reading) / LOAD_OHM * 1e9:.6g}")
+    print(f"offset_ua = {abs(result.offset_a) * 1e6:.6g}")
+    print(f"residual_na = {abs(result.residual_a) * 1e9:.6g}")
     print(f"cm_error_mv = {abs(common_mode['error']) * 1e3:.6g}")
+    if drift_v is not None:
+        print(f"drift_mv = {drift_v * 1e3:.6g}")
     print(f"trim: {sample}: code {result.code}, dacp {result.dacp}, dacn {result.dacn}, "
-          f"{len(result.readings)} readings, {continuation.restarts} restarts", file=sys.stderr)
+          f"{len(taken)} readings, {continuation.restarts} restarts", file=sys.stderr)
     return 0
 
 

@@ -1,11 +1,12 @@
 * TRIM FIXTURE
-* input shorted at 1.2 V, 10 kOhm across the outputs, both codes from parameters
+* input shorted at 1.2 V, 10 kOhm across the outputs, both codes and the trim pin from parameters
 
 .include circuit/waidrive.spice
 .include benches/supply.inc
 
 .param dacp_sign=0 dacp_c3=0 dacp_c2=0 dacp_c1=0 dacp_c0=0 dacp_f4=0 dacp_f3=0 dacp_f2=0 dacp_f1=0 dacp_f0=0
 .param dacn_sign=0 dacn_c3=0 dacn_c2=0 dacn_c1=0 dacn_c0=0 dacn_f4=0 dacn_f3=0 dacn_f2=0 dacn_f1=0 dacn_f0=0
+.param trim=0
 
 VIN sin 0 1.2
 RSP sin vinp 1k
@@ -13,7 +14,7 @@ RSN sin vinn 1k
 
 XDUT vinp vinn outp outn vcm ibias
 + tp_sign tp_c3 tp_c2 tp_c1 tp_c0 tp_f4 tp_f3 tp_f2 tp_f1 tp_f0
-+ tn_sign tn_c3 tn_c2 tn_c1 tn_c0 tn_f4 tn_f3 tn_f2 tn_f1 tn_f0
++ tn_sign tn_c3 tn_c2 tn_c1 tn_c0 tn_f4 tn_f3 tn_f2 tn_f1 tn_f0 trim
 + vdd 0 waidrive
 
 RTEST outp outn 10k
@@ -61,6 +62,10 @@ VDACN_F1 tn_f1_s 0 {dacn_f1*vdd}
 RTNF1 tn_f1_s tn_f1 1k
 VDACN_F0 tn_f0_s 0 {dacn_f0*vdd}
 RTNF0 tn_f0_s tn_f0 1k
+
+* TRIM PIN
+VTRIM trim_s 0 {trim*vdd}
+RTRIM trim_s trim 1k
 
 * OPERATING-POINT GUESS
 * the outputs start at vcm, so that the solver does not settle on the unstable state with the

@@ -1,4 +1,4 @@
-.subckt bias ibias vbn vbp vcg vcn vcp vbuf vdac vdd vss
+.subckt bias ibias vbn vbp vcg vcn vcp vbuf vdac vbs vdd vss
 
 * REFERENCE
 XMREF ibias ibias vss vss sg13_hv_nmos w=4u l=3u    ; vbn unit at 10 uA
@@ -45,6 +45,12 @@ XMNC vcp vbn vss vss sg13_hv_nmos w=4u l=3u    ; 10 uA out of the vcp diode
 
 * VDAC
 XMDAC vdac vdac vss vss sg13_hv_nmos w=4u l=3u    ; vbn unit, kept apart from the signal path
+
+* VBS
+* one vbp unit, 2 uA, into two servo units in parallel
+XMPS vbs vbp vdd vdd sg13_hv_pmos w=3u l=3.5u
+XMSD1 vbs vbs vss vss sg13_hv_nmos w=2u l=8u    ; vbs unit, 1 uA
+XMSD2 vbs vbs vss vss sg13_hv_nmos w=2u l=8u
 
 * VCG
 * one M15 copy at its current density on one vbn unit, so y sits at the diode voltage

@@ -1,7 +1,7 @@
 * CORE
 * the blocks that will be drawn together, with the ends of the common-mode loop and of
-* buffer A1 brought out for the stability benches
-.subckt waidrive_core xp xn vfp vfn outp outn vcm vcmc_amp vcmc_sink a1_inn bp vcp vcn vbuf vdd vss
+* buffer A1 brought out for the stability benches, and bn for the servo
+.subckt waidrive_core xp xn vfp vfn outp outn vcm vcmc_amp vcmc_sink a1_inn bp bn vcp vcn vbuf vdd vss
 XOUT xp xn vfp vfn outp outn vcmc_sink vcp vcn vdd vss out_stage
 XA1 outp a1_inn bp vbuf vdd vss cm_buffer
 XA2 outn bn bn vbuf vdd vss cm_buffer
@@ -16,14 +16,15 @@ CWCMC vcmc_sink vss 50f
 .ends waidrive_core
 
 * LOOPS
-* every block, with vf of the p half, vcmc and the inverting input of A1 left open
+* every block, with vf of the p half, vcmc, the inverting input of A1 and the servo's inputs left open
 .subckt waidrive_loops vinp vinn outp outn vcm ibias
 + dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0
-+ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0
-+ vfp_tc vfp_out vcmc_amp vcmc_sink a1_inn bp vdd vss
-XBIAS ibias vbn vbp vcg vcn vcp vbuf vdac vdd vss bias
++ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 trim
++ vfp_tc vfp_out vcmc_amp vcmc_sink a1_inn bp servo_p servo_n bn vdd vss
+XBIAS ibias vbn vbp vcg vcn vcp vbuf vdac vbs vdd vss bias
 XTC vinp vinn xp xn vfp_tc vfn vbn vbp vcg vdd vss tc_stage
-XCORE xp xn vfp_out vfn outp outn vcm vcmc_amp vcmc_sink a1_inn bp vcp vcn vbuf vdd vss waidrive_core
+XCORE xp xn vfp_out vfn outp outn vcm vcmc_amp vcmc_sink a1_inn bp bn vcp vcn vbuf vdd vss waidrive_core
+XSERVO servo_p servo_n xp xn trim vbs vdd vss dc_servo
 XDACP outp dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0 vdac vdd vss trim_dac
 XDACN outn dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 vdac vdd vss trim_dac
 
@@ -36,10 +37,10 @@ CWFN vfn vss 50f
 * MACRO
 .subckt waidrive vinp vinn outp outn vcm ibias
 + dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0
-+ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0
++ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 trim
 + vdd vss
 XLOOPS vinp vinn outp outn vcm ibias
 + dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0
-+ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0
-+ vf vf vcmc vcmc bp bp vdd vss waidrive_loops
++ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 trim
++ vf vf vcmc vcmc bp bp bp bn bn vdd vss waidrive_loops
 .ends waidrive

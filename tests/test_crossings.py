@@ -69,7 +69,8 @@ def test_samples_give_the_worst_value():
     assert run.problem == ""
     assert found["trim_residual"].value == "19.65 nA (worst of 2)"
     assert found["trim_residual"].note == ""
-    assert all(verdict.verdict == "met" for verdict in run.verdicts)
+    assert found["drift"].verdict == "not run"
+    assert all(verdict.verdict == "met" for verdict in run.verdicts if verdict.row != "drift")
 
 
 def test_missing_figure_fails():
@@ -116,3 +117,10 @@ def test_table_says_what_failed():
     failures = text.split("Not met:")[1]
     assert "pm_tc at ss_cold_bcs" in failures
     assert "pm_tc at ff_cold_wcs" not in failures
+
+
+def test_a_figure_missing_at_its_own_corner_fails():
+    text = (CASES / "crossings_trim_samples.txt").read_text().replace("ff_hot_wcs", "tt")
+    run = crossings.read(text, "trim", "tt", crossings.rows_of("trim", TABLES["spec"]), 0, locked=LOCKED)
+    assert verdicts(run)["drift"].verdict == "failed"
+    assert verdicts(run)["drift"].note == "no figure drift_mv"

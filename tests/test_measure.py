@@ -1,4 +1,5 @@
 import math
+import subprocess
 
 import numpy
 import pytest
@@ -597,3 +598,68 @@ def test_read_wrdata_layouts(tmp_path):
     write_wrdata(tmp_path / "empty.txt", time[:0], [first[:0]])
     with pytest.raises(DataError):
         read_wrdata(tmp_path / "empty.txt")
+
+
+# NOISE SHARE
+
+def write_raw(path, names, rows):
+    lines = ["Title: share test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.10e}")
+        lines += [f"\t{value:.10e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# a device total is followed by its parts, which must not count twice
+NOISE_NAMES = ["frequency", "inoise_spectrum", "onoise_n.xdut.xservo.xdegp.nr1",
+               "onoise_n.xdut.xservo.xdegp.nr1_body thermal noise", "onoise_n.xdut.xservo.xdegp1.nr1",
+               "onoise_n.xdut.xout.xm5.nsg13_hv_pmos", "onoise_spectrum"]
+
+
+def test_share_sums_the_matching_generators(tmp_path, capsys):
+    write_raw(tmp_path / "parts.raw", NOISE_NAMES, [[1e5, 1.0, 3e-12, 3e-12, 4e-12, 12e-12, 13e-12]])
+    status, out, _ = run_post(capsys, "share", tmp_path / "parts.raw", "--match", ".xservo.", "--scale", 1e12,
+                              "--name", "servo_noise_pa")
+    assert status == 0
+    figures = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert float(figures["servo_noise_pa"]) == pytest.approx(5.0)
+    assert float(figures["servo_noise_pa_fraction"]) == pytest.approx(5 / 13, rel=1e-5)
+
+
+@pytest.mark.parametrize("names, rows, argv", [
+    (NOISE_NAMES, [[1e5, 1.0, 3e-12, 3e-12, 4e-12, 12e-12, 13e-12]], ["--match", ".xnothere."]),
+    (NOISE_NAMES, [[1e5, 1.0, 3e-12, 3e-12, 4e-12, 12e-12, 13e-12]], []),
+    (NOISE_NAMES[:-1], [[1e5, 1.0, 3e-12, 3e-12, 4e-12, 12e-12]], ["--match", ".xservo."]),
+    (NOISE_NAMES, [[1e5, 1.0, 3e-12, 3e-12, float("nan"), 12e-12, 13e-12]], ["--match", ".xservo."]),
+])
+def test_share_fails_on_bad_input(tmp_path, capsys, names, rows, argv):
+    write_raw(tmp_path / "parts.raw", names, rows)
+    status, out, err = run_post(capsys, "share", tmp_path / "parts.raw", *argv)
+    assert status == 1 and out == "" and err
+
+
+def test_share_fails_on_a_short_file(tmp_path, capsys):
+    write_raw(tmp_path / "parts.raw", NOISE_NAMES, [[1e5, 1.0, 3e-12, 3e-12, 4e-12, 12e-12, 13e-12]])
+    text = (tmp_path / "parts.raw").read_text()
+    (tmp_path / "parts.raw").write_text(text.rsplit("\t", 1)[0] + "\n")
+    status, out, _ = run_post(capsys, "share", tmp_path / "parts.raw", "--match", ".xservo.")
+    assert status == 1 and out == ""
+
+
+def test_share_of_a_resistor_divider_from_ngspice(tmp_path, capsys):
+    # two equal resistors from a source to ground, noise at the middle, where each gives half of
+    # the noise power of 5 kOhm, so R1 alone is the total over sqrt 2
+    deck = tmp_path / "divider.sp"
+    deck.write_text("\n".join([
+        "divider noise", "V1 in 0 dc 0 ac 1", "R1 in mid 10k", "R2 mid 0 10k", ".control",
+        "noise v(mid) V1 lin 1 1k 1k 1", "setplot noise1", "set filetype=ascii",
+        f"write {tmp_path / 'parts.raw'} all", ".endc", ".end"]) + "\n")
+    subprocess.run(["ngspice", "-b", str(deck)], check=True, capture_output=True, cwd=tmp_path)
+    status, out, _ = run_post(capsys, "share", tmp_path / "parts.raw", "--match", "_r1")
+    assert status == 0
+    figures = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert float(figures["share_fraction"]) == pytest.approx(1 / math.sqrt(2), rel=1e-4)
+    assert float(figures["share"]) == pytest.approx(math.sqrt(4 * 1.380649e-23 * 300.15 * 5e3) / math.sqrt(2), rel=1e-2)

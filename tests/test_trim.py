@@ -2,19 +2,23 @@ import math
 
 import pytest
 
-from waidrive.trim import (COARSE_A, FINE_A, LOAD_OHM, DacCode, TrimCode, TrimError, trim)
+from waidrive.trim import (COARSE_A, FINE_A, LOAD_OHM, RESIDUAL_LIMIT_V, DacCode, TrimCode, TrimError, trim)
 
 
 class SyntheticDac:
     """Two sink-source DACs and the 10 kOhm load, with faults to plant."""
 
-    def __init__(self, offset_a, coarse_a=COARSE_A, fine_a=FINE_A, swapped_sign=False, stuck=None):
+    def __init__(self, offset_a, coarse_a=COARSE_A, fine_a=FINE_A, swapped_sign=False, stuck=None,
+                 share=1.0, released_a=0.0):
         self.offset_a = offset_a
         self.coarse_a = coarse_a
         self.fine_a = fine_a
         self.swapped_sign = swapped_sign
-        self.stuck = stuck or {}   # pin name such as dacp_c3 -> forced bit
+        self.stuck = stuck or {}        # pin name such as dacp_c3 -> forced bit
+        self.share = share              # part of every reading that the servo leaves
+        self.released_a = released_a    # offset added with the trim pin low
         self.codes = []
+        self.codes_in_use = []
 
     def current(self, code, prefix):
         bits = code.pins()
@@ -26,11 +30,18 @@ class SyntheticDac:
         sources = bits[f"{prefix}_sign"] != self.swapped_sign
         return (1 if sources else -1) * (coarse * self.coarse_a + fine * self.fine_a)
 
-    def read(self, code):
-        self.codes.append(code)
+    def load_current(self, code, offset_a):
         # Half of the difference flows in the load because the common-mode loop takes the rest
         dac = (self.current(code, "dacp") - self.current(code, "dacn")) / 2
-        return LOAD_OHM * (self.offset_a + dac)
+        return self.share * (offset_a + dac)
+
+    def read(self, code):
+        self.codes.append(code)
+        return LOAD_OHM * self.load_current(code, self.offset_a)
+
+    def read_in_use(self, code):
+        self.codes_in_use.append((len(self.codes), code))
+        return LOAD_OHM * self.load_current(code, self.offset_a + self.released_a)
 
 
 class Recorder:
@@ -41,17 +52,17 @@ class Recorder:
         self.results.append(result)
 
 
-def run(dac):
+def run(dac, in_use=False):
     written = Recorder()
-    result = trim(dac.read, written)
+    result = trim(dac.read, written, dac.read_in_use if in_use else None)
     assert written.results == [result]
     return result
 
 
-def fails(dac, match):
+def fails(dac, match, in_use=False):
     written = Recorder()
     with pytest.raises(TrimError, match=match):
-        trim(dac.read, written)
+        trim(dac.read, written, dac.read_in_use if in_use else None)
     assert written.results == []
 
 
@@ -82,6 +93,73 @@ def test_code_follows_dac_pins():
         "dacn_sign": 0, "dacn_c3": 0, "dacn_c2": 1, "dacn_c1": 1, "dacn_c0": 0,
         "dacn_f4": 0, "dacn_f3": 0, "dacn_f2": 1, "dacn_f1": 0, "dacn_f0": 1,
     }
+
+
+# SERVO SHARE
+
+@pytest.mark.parametrize("share", [0.77, 0.87])
+@pytest.mark.parametrize("offset_a", [3.33e-6, -3.33e-6, 0.61e-6, -15.013e-6, 20e-9])
+def test_offset_in_dac_units_drops_the_servo_share(share, offset_a):
+    dac = SyntheticDac(offset_a, share=share)
+    result = run(dac, in_use=True)
+    assert result.code.value == round(-offset_a / FINE_A)
+    assert result.coarse_step == pytest.approx(share * COARSE_A * LOAD_OHM)
+    assert result.offset_coarse == pytest.approx(offset_a / COARSE_A)
+    assert result.offset_a == pytest.approx(offset_a)
+    assert result.offset_reading / LOAD_OHM == pytest.approx(share * offset_a)
+
+
+def test_offset_follows_the_measured_coarse_step():
+    # a coarse unit 10 % long reads the offset 10 % short in DAC units
+    result = run(SyntheticDac(4.1e-6, coarse_a=1.1 * COARSE_A, share=0.8))
+    assert result.offset_coarse == pytest.approx(4.1e-6 / (1.1 * COARSE_A))
+
+
+def test_zero_offset_reads_zero():
+    result = run(SyntheticDac(0.0, share=0.8))
+    assert result.coarse_step is None
+    assert result.offset_coarse == 0.0
+    assert result.offset_a == 0.0
+
+
+# READING IN USE
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("released_a, in_use", [(10e-9, 0.2e-3), (-25e-9, -0.15e-3), (-5e-9, 0.05e-3), (-10e-9, 0.0)])
+def test_residual_is_the_reading_with_the_trim_pin_low(sign, released_a, in_use):
+    # 100.2 fine steps keep code -100 at +0.1 mV in the search, which the released pin moves
+    dac = SyntheticDac(sign * 100.2 * FINE_A, released_a=sign * released_a)
+    result = run(dac, in_use=True)
+    assert result.code.value == -sign * 100
+    assert dict(result.readings)[result.code] == pytest.approx(sign * 0.1e-3)
+    assert result.reading == pytest.approx(sign * in_use, abs=1e-12)
+    assert result.residual_a == pytest.approx(sign * in_use / LOAD_OHM, abs=1e-15)
+    assert dac.codes_in_use == [(len(dac.codes), result.code)]
+    assert len(result.readings) == len(dac.codes)
+
+
+def test_zero_offset_is_read_with_the_trim_pin_low():
+    dac = SyntheticDac(0.0, released_a=30e-9)
+    result = run(dac, in_use=True)
+    assert result.code.value == 0
+    assert result.reading == pytest.approx(0.3e-3)
+    assert dac.codes_in_use == [(1, TrimCode(1, 0, 0))]
+
+
+@pytest.mark.parametrize("released_a", [150e-9, -150e-9])
+def test_kept_reading_above_limit_with_the_trim_pin_low_fails(released_a):
+    dac = SyntheticDac(100.2 * FINE_A, released_a=released_a)
+    assert abs(run(dac).reading) < RESIDUAL_LIMIT_V
+    fails(SyntheticDac(100.2 * FINE_A, released_a=released_a), "trim pin low", in_use=True)
+
+
+@pytest.mark.parametrize("bad", [math.nan, None, "garbled"])
+def test_bad_reading_with_the_trim_pin_low_fails(bad):
+    dac = SyntheticDac(5.3e-6)
+    written = Recorder()
+    with pytest.raises(TrimError):
+        trim(dac.read, written, lambda code: bad)
+    assert written.results == []
 
 
 # NEIGHBOURING READINGS

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from waidrive.ngshared import ConvergenceError, shared
-from waidrive.trim import PIN_NAMES, TrimCode
+from waidrive.trim import PIN_NAMES, TrimCode, TrimResult
 
 SPEC = importlib.util.spec_from_file_location("trim_bench", Path(__file__).resolve().parent.parent / "benches" / "trim.py")
 bench = importlib.util.module_from_spec(SPEC)
@@ -14,16 +14,16 @@ VDD = 3.3
 
 
 def stand_in(capacitance):
-    """Every code pin through 1 kOhm into outp, so v(outp) is vdd times the share of pins that are set."""
+    """Every code pin and the trim pin through 1 kOhm into outp, so v(outp) is vdd times the share that is set."""
     lines = ["trim bench stand-in", "VREF vcm 0 1.32", "ROUTN outn 0 1k", f"COUTP outp 0 {capacitance}"]
-    for dac in ("dacp", "dacn"):
-        for pin in PIN_NAMES:
-            lines += [f"V{dac}_{pin} {dac}_{pin} 0 0", f"R{dac}_{pin} {dac}_{pin} outp 1k"]
+    pins = [f"{dac}_{pin}" for dac in ("dacp", "dacn") for pin in PIN_NAMES] + ["trim"]
+    for pin in pins:
+        lines += [f"V{pin} {pin} 0 0", f"R{pin} {pin} outp 1k"]
     return lines + [".end"]
 
 
-def expected(code):
-    levels = list(code.pins().values())
+def expected(code, trim_pin=1):
+    levels = list(code.pins().values()) + [trim_pin]
     return VDD * sum(levels) / len(levels)
 
 
@@ -73,3 +73,131 @@ def test_a_failed_restart_steps_from_code_zero(ngspice, monkeypatch):
     assert reading == pytest.approx(expected(code), abs=1e-6)
     assert calls == [(False, code.value), (True, code.value), (True, 0), (False, code.value)]
     assert continuation.restarts == 1
+
+
+def test_trim_pin_is_set_with_every_reading(ngspice):
+    continuation = bench.Continuation(ngspice, stand_in("2n"), VDD, "outp", "outn", "vcm")
+    code = TrimCode(-1, 3, 17)
+    for trim_pin in (0, 1, 0):
+        reading, _ = continuation.read(code, trim_pin)
+        assert reading == pytest.approx(expected(code, trim_pin), abs=1e-6)
+    assert expected(code, 0) != pytest.approx(expected(code, 1), abs=1e-3)
+
+
+# DRIFT
+
+def drift_stand_in():
+    """outp from vdd through a resistor of 1 %/K, outn held at 1 V, the code pins and the trim pin loaded alone."""
+    lines = ["drift stand-in", ".temp 27", "VDD vdd 0 3.3", "VREF vcm 0 1.32", "VOUTN outn 0 1",
+             "RUP vdd outp 1k tc1=0.01", "RDOWN outp 0 1k", "RTEST outp outn 10k"]
+    pins = [f"{dac}_{pin}" for dac in ("dacp", "dacn") for pin in PIN_NAMES] + ["trim"]
+    for pin in pins:
+        lines += [f"V{pin} {pin} 0 0", f"R{pin} {pin} 0 1k"]
+    return lines + [".end"]
+
+
+def output(vdd, temperature, load=None):
+    upper = 1e3 * (1 + 0.01 * (temperature - 27))
+    if load is None:
+        return vdd * 1e3 / (upper + 1e3) - 1
+    return (vdd / upper + 1 / load) / (1 / upper + 1 / 1e3 + 1 / load) - 1
+
+
+def test_drift_reads_open_outputs_at_both_temperatures(ngspice):
+    continuation = bench.Continuation(ngspice, drift_stand_in(), VDD, "outp", "outn", "vcm")
+    code = TrimCode(1, 2, 5)
+    reading, _ = continuation.read(code)
+    assert reading == pytest.approx(output(VDD, 27, load=10e3), abs=1e-6)
+    drift, outputs = bench.measure_drift(continuation, code, "outp", "outn")
+
+    # 0.734 V at 0 C and 0.163 V at 85 C, where a loaded output or 3.3 V would read otherwise
+    assert outputs == pytest.approx([output(3.0, 0), output(3.0, 85)], abs=1e-6)
+    assert drift == pytest.approx(output(3.0, 0), abs=1e-6)
+    pins = {pin: ngspice.value(f"v({pin})") for pin in code.pins()}
+    assert pins == pytest.approx({pin: 3.0 * bit for pin, bit in code.pins().items()}, abs=1e-9)
+    assert ngspice.value("v(trim)") == 0
+
+
+def test_a_failed_drift_operating_point_raises(ngspice, monkeypatch):
+    continuation = bench.Continuation(ngspice, drift_stand_in(), VDD, "outp", "outn", "vcm")
+    continuation.read(TrimCode(1, 0, 0))
+    operating_point = type(ngspice).op
+    calls = []
+
+    def failing(self, fallback=False):
+        calls.append(fallback)
+        if len(calls) == 2:
+            raise ConvergenceError("stand-in failure")
+        return operating_point(self, fallback)
+
+    monkeypatch.setattr(type(ngspice), "op", failing)
+    with pytest.raises(ConvergenceError, match="stand-in"):
+        bench.measure_drift(continuation, TrimCode(1, 0, 0), "outp", "outn")
+    assert calls == [False, False]
+
+
+# WHOLE RUN
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    """A run folder under the signoff variables, the drift stand-in as the testbench circuit."""
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.3\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    circuit = tmp_path / "circuit.sp"
+    lines = [line.replace("VDD vdd 0 3.3", "VDD vdd 0 {vdd}") for line in drift_stand_in()[1:-1]]
+    circuit.write_text("\n".join(lines) + "\n")
+    for name, value in {"DIR": tmp_path, "HEADER": header, "NETLIST": netlist, "VDD": "3.3",
+                        "TEMP": "27", "CORNER": "tt", "SEED": "1"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.chdir(tmp_path)
+    return ["--circuit", str(circuit), "--macro", str(netlist)]
+
+
+def fake_trim(read, write=None, read_in_use=None, last=TrimCode(1, 0, 5)):
+    zero, kept = TrimCode(1, 0, 0), TrimCode(1, 0, 5)
+    offset, search = read(zero), read(last)
+    return TrimResult(kept, read_in_use(kept), offset, 0.1, ((zero, offset), (last, search)))
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+def test_run_prints_drift_at_27_c_only(ngspice, signoff_run, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "trim", fake_trim)
+    assert bench.main(signoff_run) == 0
+    printed = capsys.readouterr()
+    assert float(figures(printed.out)["drift_mv"]) == pytest.approx(output(3.0, 0) * 1e3, rel=1e-6)
+    assert "3 readings, 0 restarts" in printed.err
+
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert bench.main(signoff_run) == 0
+    assert set(figures(capsys.readouterr().out)) == {"offset_ua", "residual_na", "cm_error_mv"}
+
+
+def test_kept_code_settles_with_the_trim_pin_high_before_the_release(ngspice, signoff_run, monkeypatch, tmp_path,
+                                                                     capsys):
+    # the search ends on +6 and keeps +5, which is set with the pin high before the pin goes low
+    def ends_above(read, read_in_use):
+        return fake_trim(read, None, read_in_use, last=TrimCode(1, 0, 6))
+
+    monkeypatch.setattr(bench, "trim", ends_above)
+    assert bench.main(signoff_run) == 0
+    readings = [line.split() for line in (tmp_path / "trim.log").read_text().splitlines() if " trim " in line]
+    assert [(words[0], words[6]) for words in readings] == [("+0", "1"), ("+6", "1"), ("+5", "1"), ("+5", "0")]
+    assert "4 readings, 0 restarts" in capsys.readouterr().err
+
+
+def test_run_with_a_failed_drift_prints_no_figure(ngspice, signoff_run, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "trim", fake_trim)
+
+    def failing(self, fallback=False):
+        raise ConvergenceError("'op' converged only through the transient fallback")
+
+    monkeypatch.setattr(type(ngspice), "op", failing)
+    assert bench.main(signoff_run) == 1
+    printed = capsys.readouterr()
+    assert figures(printed.out) == {}
+    assert "transient fallback" in printed.err

@@ -87,6 +87,61 @@ def read_wrdata(path, complex_values=False):
     return data[:, 0], vectors
 
 
+def read_raw_ascii(path):
+    """Read an ngspice ASCII raw file of real vectors into [(name, vector)], in file order.
+
+    Names may contain spaces (the kit's resistor models name their noise generators that way)
+    and may repeat, so the pairs are kept as a list.
+    """
+    with open(path) as handle:
+        text = handle.read()
+    head, marker, body = text.partition("\nValues:\n")
+    if not marker:
+        raise DataError(f"{path}: no Values section, so not an ASCII raw file")
+    _, marker, listing = head.partition("\nVariables:\n")
+    if not marker:
+        raise DataError(f"{path}: no Variables section")
+    names = []
+    for number, line in enumerate(listing.splitlines(), 1):
+        fields = line.strip().split("\t")
+        if len(fields) != 3 or not fields[0].isdigit() or int(fields[0]) != len(names):
+            raise DataError(f"{path}: variable line {number} is garbled: {line.strip()[:80]}")
+        names.append(fields[1])
+    if not names:
+        raise DataError(f"{path}: no variables")
+    tokens = body.split()
+    width = len(names) + 1
+    if not tokens or len(tokens) % width:
+        raise DataError(f"{path}: {len(tokens)} values do not fill points of {len(names)} variables")
+    try:
+        table = numpy.array([float(token) for token in tokens]).reshape(-1, width)
+    except ValueError:
+        raise DataError(f"{path}: a value is not a real number") from None
+    if not numpy.all(numpy.isfinite(table)):
+        raise DataError(f"{path}: non-finite values")
+    return [(name, table[:, k + 1]) for k, name in enumerate(names)]
+
+
+def _share(paths, options):
+    """Root-sum-square of the noise of the devices whose names contain --match, against the total."""
+    if len(paths) != 1 or not options.match:
+        raise DataError("share reads one raw file and needs --match")
+    vectors = read_raw_ascii(paths[0])
+    totals = [values for name, values in vectors if name == "onoise_spectrum"]
+    if len(totals) != 1:
+        raise DataError(f"{paths[0]}: no single onoise_spectrum")
+    # ngspice lists each device's total and then its parts (onoise_r1, onoise_r1_thermal, ...)
+    generators = [name for name, _ in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals_only = {name for name in generators
+                   if not any(name.startswith(other + "_") for other in generators if other != name)}
+    parts = [values for name, values in vectors if name in totals_only and options.match in name]
+    if not parts:
+        raise DataError(f"{paths[0]}: no noise generator matches {options.match}")
+    share = numpy.sqrt(sum(values ** 2 for values in parts))
+    name = options.name or "share"
+    return [(name, options.scale * float(share[0])), (f"{name}_fraction", float(share[0] / totals[0][0]))]
+
+
 def _looks_like_names(line):
     tokens = line.split()
     if tokens[0].lower() not in SCALES:
@@ -169,6 +224,9 @@ def figures(options):
     if options.kind == "settle":
         return _settle(paths, options)
 
+    if options.kind == "share":
+        return _share(paths, options)
+
     labels = options.labels.split(",") if options.labels else []
     if len(paths) > 1 and len(labels) != len(paths):
         raise DataError("give one label for each file with --labels")
@@ -225,9 +283,10 @@ def _parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m waidrive.post",
         description="Figures from ngspice wrdata files, printed as 'name = number'.")
-    parser.add_argument("kind", choices=["thd", "pp", "dc", "pm", "tian", "settle"],
+    parser.add_argument("kind", choices=["thd", "pp", "dc", "pm", "tian", "settle", "share"],
                         help="thd, pp or dc of a transient vector; pm of a complex loop gain; "
-                             "tian from the four probe vectors; settle of deviations from the operating point")
+                             "tian from the four probe vectors; settle of deviations from the operating point; "
+                             "share of some noise generators in an ASCII raw file of .noise")
     parser.add_argument("files", nargs="+", metavar="FILE",
                         help="wrdata file, relative to $SIGNOFF_DIR when that is set; "
                              "pm and tian take several and print the worst")
@@ -246,6 +305,7 @@ def _parser():
     parser.add_argument("--node", choices=["plus", "minus"],
                         help="tian: the Vprobe terminal that Iprobe drives and whose voltage is written")
     parser.add_argument("--labels", help="pm and tian: one label a file, for the figure names")
+    parser.add_argument("--match", help="share: text that the generators' names contain, such as an instance path")
     parser.add_argument("--name", help="printed figure name")
     return parser
 

@@ -94,9 +94,10 @@ class TrimCode:
 @dataclass(frozen=True)
 class TrimResult:
     code: TrimCode
-    reading: float          # kept reading, V
-    offset_reading: float   # reading at code 0, V
-    readings: tuple         # (TrimCode, V) in the order taken
+    reading: float          # kept code, V, with the trim pin low where read_in_use is given
+    offset_reading: float   # code 0, V
+    coarse_step: float      # reading per coarse unit of positive code, V, None if not measured
+    readings: tuple         # search readings (TrimCode, V) in the order taken
 
     @property
     def dacp(self):
@@ -107,8 +108,21 @@ class TrimResult:
         return self.code.dacn
 
     @property
+    def offset_coarse(self):
+        """Untrimmed offset in coarse units of the DAC, the code-0 reading over the measured coarse step.
+
+        The servo takes the same share of the offset and of every DAC step, and that share cancels
+        in the ratio. A reading over the load resistance would keep it. A positive offset is nulled
+        by a negative code.
+        """
+        if not self.offset_reading:
+            return 0.0
+        return self.offset_reading / self.coarse_step
+
+    @property
     def offset_a(self):
-        return self.offset_reading / LOAD_OHM
+        """Untrimmed offset in amperes, at the nominal 1.25 uA of a coarse unit."""
+        return self.offset_coarse * COARSE_A
 
     @property
     def residual_a(self):
@@ -126,15 +140,19 @@ def _checked(reading, code):
     return reading
 
 
-def trim(read, write=None):
+def trim(read, write=None, read_in_use=None):
     """Search the signed code that nulls the dc reading across the 10 kOhm load.
 
-    read(code) applies a TrimCode to both DACs and returns the differential
-    dc reading in volts. write(result) is called only when the search
-    succeeds. Every failure raises TrimError before anything is written.
-    Besides the range and residual limits, the reading must move by 0.7 to
-    1.4 times the nominal step between code 0 and coarse 8 and over fine 16,
-    which catches a DAC of the wrong sign or a step off by a factor of 2.
+    read(code) applies a TrimCode to both DACs with the trim pin high and
+    returns the differential dc reading in volts. read_in_use(code) reads
+    the kept code once more with the trim pin low, as the macro is used,
+    and that reading is the residual. Without it, as for a macro with no
+    servo, the kept search reading is the residual. write(result) is
+    called only when the search succeeds. Every failure raises TrimError
+    before anything is written. Besides the range and residual limits, the
+    reading must move by 0.7 to 1.4 times the nominal step between code 0
+    and coarse 8 and over fine 16, which catches a DAC of the wrong sign or
+    a step off by a factor of 2.
     """
     readings = []
     taken = {}
@@ -151,11 +169,30 @@ def trim(read, write=None):
     if abs(offset) > OFFSET_LIMIT_V:
         raise TrimError(f"code-0 reading {offset:.4g} V is beyond {OFFSET_LIMIT_V} V")
     if offset == 0.0:
-        result = TrimResult(zero, 0.0, 0.0, tuple(readings))
-        if write is not None:
-            write(result)
-        return result
+        kept, coarse_step = zero, None
+    else:
+        kept, coarse_step = _search(reading_at, offset)
 
+    reading = reading_at(kept)
+    if abs(reading) > RESIDUAL_LIMIT_V:
+        raise TrimError(f"kept reading {reading * 1e3:.3f} mV at code {kept.value:+d} is above "
+                        f"{RESIDUAL_LIMIT_V * 1e3:g} mV with the trim pin high")
+
+    # READING IN USE
+    if read_in_use is not None:
+        reading = _checked(read_in_use(kept), kept)
+        if abs(reading) > RESIDUAL_LIMIT_V:
+            raise TrimError(f"kept code {kept.value:+d} reads {reading * 1e3:.3f} mV with the trim pin low, "
+                            f"above {RESIDUAL_LIMIT_V * 1e3:g} mV")
+
+    result = TrimResult(kept, reading, offset, coarse_step, tuple(readings))
+    if write is not None:
+        write(result)
+    return result
+
+
+def _search(reading_at, offset):
+    """The kept code and the measured reading per coarse unit of positive code."""
     # A positive code raises the reading
     direction = -1 if offset > 0 else 1
 
@@ -168,7 +205,9 @@ def trim(read, write=None):
         trial = coarse | (1 << bit)
         if same_side(TrimCode(direction, trial, 0)):
             coarse = trial
-    _check_gain(offset, reading_at(TrimCode(direction, 8, 0)), direction * 8 * COARSE_A, "coarse")
+    coarse_8 = reading_at(TrimCode(direction, 8, 0))
+    _check_gain(offset, coarse_8, direction * 8 * COARSE_A, "coarse")
+    coarse_step = (coarse_8 - offset) / (direction * 8)
 
     # FINE SEARCH
     fine = 0
@@ -190,15 +229,7 @@ def trim(read, write=None):
     if same_side(above):
         raise TrimError(f"reading does not change sign between codes {below.value:+d} and {above.value:+d}")
     kept = below if abs(reading_at(below)) <= abs(reading_at(above)) else above
-    residual = reading_at(kept)
-    if abs(residual) > RESIDUAL_LIMIT_V:
-        raise TrimError(f"kept reading {residual * 1e3:.3f} mV at code {kept.value:+d} is above "
-                        f"{RESIDUAL_LIMIT_V * 1e3:g} mV")
-
-    result = TrimResult(kept, residual, offset, tuple(readings))
-    if write is not None:
-        write(result)
-    return result
+    return kept, coarse_step
 
 
 def _check_gain(start, end, current, name):
