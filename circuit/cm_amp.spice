@@ -50,7 +50,7 @@ XRS13 s12 s13 vss rhigh w=0.5u l=210u b=0
 XRS14 s13 s14 vss rhigh w=0.5u l=210u b=0
 XRS15 s14 s15 vss rhigh w=0.5u l=210u b=0
 XRS16 s15 lags vss rhigh w=0.5u l=210u b=0
-XCS lags vss cap_cmim w=60u l=60u    ; 5.3 pF, 7 pF held the burst too long at ss_cold
+XCS lags vss cap_cmim w=55u l=55u    ; 4.5 pF, 7 pF and 5.3 pF held the burst too long at ss_cold
 
 * DIODE
 XDIODE1 vcmc vcmc vss vss sg13_hv_nmos w=2u l=2u    ; vcmc unit, 2.5 uA

@@ -1,7 +1,7 @@
 .subckt dc_servo bp bn xp xn trim vbs vdd vss
 
 * LOW-PASS, P SIDE
-XRFP1 bp fp1 vss rhigh w=0.5u l=210u b=0    ; 680 kOhm a segment, 7.5 MOhm in all
+XRFP1 bp fp1 vss rhigh w=0.5u l=210u b=0    ; 680 kOhm a segment, 9.5 MOhm in all
 XRFP2 fp1 fp2 vss rhigh w=0.5u l=210u b=0
 XRFP3 fp2 fp3 vss rhigh w=0.5u l=210u b=0
 XRFP4 fp3 fp4 vss rhigh w=0.5u l=210u b=0
@@ -11,10 +11,14 @@ XRFP7 fp6 fp7 vss rhigh w=0.5u l=210u b=0
 XRFP8 fp7 fp8 vss rhigh w=0.5u l=210u b=0
 XRFP9 fp8 fp9 vss rhigh w=0.5u l=210u b=0
 XRFP10 fp9 fp10 vss rhigh w=0.5u l=210u b=0
-XRFP11 fp10 fp vss rhigh w=0.5u l=210u b=0
+XRFP11 fp10 fp11 vss rhigh w=0.5u l=210u b=0
+XRFP12 fp11 fp12 vss rhigh w=0.5u l=210u b=0
+XRFP13 fp12 fp13 vss rhigh w=0.5u l=210u b=0
+XRFP14 fp13 fp vss rhigh w=0.5u l=210u b=0
 * The resistors' own capacitance to the substrate adds lag above the pole and makes the real part
-* of the servo admittance at 80 kHz negative. A larger capacitor on fewer segments keeps it small.
-XCFP fp vss cap_cmim w=100u l=100u    ; 15 pF, pole near 1.4 kHz
+* of the servo admittance at 80 kHz negative, so the capacitor is large against it. The pole sits as
+* low as the margin on the blocking capacitors allows, which damps the open-output response.
+XCFP fp vss cap_cmim w=100u l=100u    ; 15 pF, pole near 1.1 kHz
 
 * LOW-PASS, N SIDE
 XRFN1 bn fn1 vss rhigh w=0.5u l=210u b=0
@@ -27,7 +31,10 @@ XRFN7 fn6 fn7 vss rhigh w=0.5u l=210u b=0
 XRFN8 fn7 fn8 vss rhigh w=0.5u l=210u b=0
 XRFN9 fn8 fn9 vss rhigh w=0.5u l=210u b=0
 XRFN10 fn9 fn10 vss rhigh w=0.5u l=210u b=0
-XRFN11 fn10 fn vss rhigh w=0.5u l=210u b=0
+XRFN11 fn10 fn11 vss rhigh w=0.5u l=210u b=0
+XRFN12 fn11 fn12 vss rhigh w=0.5u l=210u b=0
+XRFN13 fn12 fn13 vss rhigh w=0.5u l=210u b=0
+XRFN14 fn13 fn vss rhigh w=0.5u l=210u b=0
 XCFN fn vss cap_cmim w=100u l=100u
 
 * TRIM BYPASS

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first cut, by reading and hand calculation, and
-the first cut once more from its own loop-gain runs. The tables keep each finding that held, its
+the first cut once more from its own loop-gain runs. The dc servo was reviewed the same way
+before it was built. The tables keep each finding that held, its
 failing case, how severe it is, what the design now does, and the test or run that covers it. A
 run named "not yet run" stands in ``signoff/pending`` until it exists.
 
@@ -161,3 +162,64 @@ Review of the first cut
        ``recovery`` bench drives open outputs on 10 pF at full scale for 100 us and must be back
        within 10 mV in 50 us, with under 10 mV p-p at the end. ``make crossings`` runs pm_cm at
        the three crossings.
+
+Review of the dc servo
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - On 10 kOhm the servo settles with its filter, 33 to 145 us, so a trim reading of 8 us creeps
+       by 60 to 400 uV against the 20 uV settle check, and every sample stops at its first coarse
+       code.
+     - blocker
+     - The trim pin closes PMOS switches across the filter resistors during the search. The
+       filter carries no dc current, so the dc state is the same with the pin low. The kept code
+       is read once more with the pin low for the residual, and the untrimmed offset is the
+       code-0 reading over the measured coarse step, in DAC units, because the servo takes the
+       same share of both.
+     - ``trim_residual``, ``trim_range`` and ``trim_cm`` on 16 samples at every corner, with the
+       residual read with the pin low. ``tests/test_trim.py`` checks the offset in DAC units with
+       servo shares of 0.77 and 0.87 and that the residual is the pin-low reading. The noise
+       bench prints ``filter_drop_uv``, the drop that leakage leaves across each filter resistor
+       with the pin low.
+   * - V2
+     - With an electrode off, the servo loop has a gain of 80 and 13 to 35 degrees of margin
+       with 10 pF of cable.
+     - major
+     - Rdm stays beside the servo, which holds the open-output loop gain near 16. One pole near
+       1.4 kHz serves both the blocking capacitors and the open outputs, so no lag-lead was
+       needed.
+     - ``pm_servo`` at every corner with 500 Ohm and 2.7 kOhm behind 10 nF and with open outputs
+       on 10 pF, and the project rows ``pm_servo`` (45 degrees), ``pm_servo_500`` and
+       ``pm_servo_2k7`` (60 degrees). It also prints the loop gain on the 10 kOhm trim load with
+       the pin high.
+   * - V3
+     - At the low end of the servo's conductance the outputs still leave the window at ss_hot
+       (1.2 uA of drift and rectified current over 10 uS).
+     - major
+     - G_dc of 15 to 30 uS at every corner. The degeneration is rhigh, like Rdm, so G_dc tracks
+       the resistor corners.
+     - The project row ``drift`` on the 16 trim samples at tt (trim at 27 C, outputs open, pin
+       low, 0 C and 85 C at 3.0 V), and ``make drift``, THD and gm_load at 0 C and 85 C with the
+       codes found at 27 C.
+   * - V4
+     - A servo of the wrong sign passes every row, since its runaway grows over 0.3 to 0.6 ms.
+     - major
+     - The signed dc conductance, Re(1/Z) at 1 Hz, is a figure of the zout bench.
+     - The project row ``servo_gdc`` (15 to 30 uS) at every corner, and the planted fault
+       ``tests/faults/servo_uncrossed.patch``, which must fail it.
+   * - V5
+     - The servo's targets at 80 kHz and 500 kHz contradicted each other and measured a magnitude
+       that is almost all imaginary.
+     - minor
+     - The target is the real part of the servo's own admittance at 80 kHz.
+     - The zout bench prints ``servo_re80_us`` against a copy whose servo is held at ac, and the
+       project row ``servo_re80`` holds it at 0.1 uS. ``gm_load`` and ``zout`` at every corner.

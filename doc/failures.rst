@@ -170,6 +170,109 @@ Fix: a guard NMOS, gated from vsw, sits between Xsteer and the mirror input and 
 drain one Vgs under vsw (2.3 V at ff_cold). The DAC currents at codes 1, 25 and 406 moved by less
 than 0.02% in an operating point of the DAC with its bias.
 
+Dc servo conductance under its range
+------------------------------------
+
+The first dc servo had 220 kOhm of rhigh degeneration a side. The zout bench read a dc
+conductance of 14.6 uS at tt and 11.9 uS at ss_cold, against 15 to 30 uS, where the hand
+calculation gave 19 uS (five corners in scratch runs of the zout deck, 11.9 to 18.6 uS).
+
+Cause: the pair's bulk is the substrate, so the sources move against the bulk and each
+degeneration resistor acts as about 1.37 times its value. An .ac of the same deck showed the
+sources following the gates by 0.62. The buffers also pass only 0.94 of the output difference
+to bp and bn.
+
+Fix: 145 kOhm a side. The zout bench now reads 16.2 to 23.5 uS over the five corners, with Rdm.
+Since the degeneration is rhigh like Rdm, the conductance tracks the resistor corners.
+
+Negative real part of the servo admittance
+------------------------------------------
+
+With the first filter (16 rhigh segments, 10.9 MOhm, and 10 pF) the servo's own admittance at
+80 kHz had a real part of -0.084 uS at tt and -0.108 uS at ff_hot, taken as the difference of
+Re(1/Z) with and without the servo in scratch runs of the zout deck. The filter's phase at 80 kHz
+was -105.6 degrees at tt, where a single pole gives -91.
+
+Cause: the capacitance of the rhigh segments to the substrate makes the filter a distributed RC
+line, whose extra lag above the pole turns the admittance partly negative.
+
+Fix: a 15 pF capacitor, which lowers the ratio of that capacitance to the filter capacitor. With
+11 segments (7.5 MOhm) the magnitude was 0.032 to 0.051 uS over the five corners, and with the 14
+segments of the next note it is 0.041 to 0.070 uS. The zout bench prints it as
+``servo_re80_us``, and the project row ``servo_re80`` holds it at 0.1 uS.
+
+Overload recovery with the servo
+--------------------------------
+
+With the servo in (11 filter segments, pole near 1.4 kHz), the recovery bench read 51.4 us at
+ss_cold against 50 us, where the common-mode loop alone had read 40.8 us, and 48.2 us at ss_hot,
+where it had read 22.2 us.
+
+Cause: during the clipped burst the filter carries a triangle ripple of about 40 mV from the
+2 V square difference of bp and bn, and the burst ends at a zero crossing, where the ripple is at
+its peak. With the outputs open the servo loop gain is about 16, so the outputs first swing out
+by 0.25 to 0.5 V, and then ring, because the filter pole times the loop gain is close to the
+output pole (a damping near 0.55 by hand). At ss_hot the ring was still 27 mV at 140 us. At
+ss_cold it added to the common-mode tail of cm_amp's slow filter.
+
+Fix: the filter pole moved down to about 1.1 kHz (14 segments), which lowers the ripple and
+damps the ring, and the slow capacitor of cm_amp went from 5.3 pF to 4.5 pF, which shortens the
+common-mode tail. The recovery bench now reads 31.8 to 46.7 us over the five corners. The
+attempts, all recovery bench decks run with scratch copies of the blocks:
+
+1. 8 filter segments (pole near 1.9 kHz): 50.7 us at ss_cold, 43.4 us at ss_hot, with a larger
+   first swing of 0.34 V.
+2. 14 and 16 segments with the 5.3 pF slow capacitor: 49.2 and 53.6 us at ss_cold, 38.9 and
+   43.0 us at ss_hot. The result moves with where the ring crosses the 10 mV band, not steadily
+   with the pole, so the common-mode tail had to shrink as well.
+3. 11 segments with a 4.5 pF slow capacitor: 39.6 us at ss_cold but still 48.2 us at ss_hot.
+4. 14 segments with a 4.5 pF slow capacitor: the bench as above, 46.7 us at worst (ss_cold).
+
+The lower pole costs margin on the blocking capacitors, which ``pm_servo`` reads at every
+corner.
+
+Servo filter started off its steady state
+-----------------------------------------
+
+With the servo in, the function and thd benches at tt read a dc shift of 65.8 mV.
+
+Cause: the ``.ic`` preset puts the outputs at the start of a cosine, 0.5 V apart across 2 kOhm.
+The initial solution gave the servo's filter capacitors that difference too, and the filter then
+fed it back over its 0.1 ms.
+
+Fix: the filter nodes are preset as well, to their operating point, where they stay under the
+sine. The shift at tt is now 0.26 mV in function and thd and 1.16 mV in gm_load.
+
+Trim readings with the bypass barely on
+---------------------------------------
+
+With an 8 um bypass switch, the trim bench failed both samples at ss_cold: code +200 was not
+settled, with 58 and 22 uV of movement in the last microsecond of its 8 us segment. ff_cold
+failed one of two samples the same way. With the pin high, the filter settled with about 2 us.
+
+Cause: the bypass is a PMOS whose n-well sits on vdd, so that the signal on bp never forward
+biases a junction. The body effect puts its threshold at 1.31 V against 1.32 V of gate drive at
+the cold corners, so the switch was near 140 kOhm on a 100 mV step, not the 40 kOhm of a scratch
+run at a single point.
+
+Fix: the switch is 32 um wide, 10 to 12 kOhm at the cold corners. Two samples each at ss_cold and
+ff_cold then trimmed with residuals of 5.5 to 23.2 nA.
+
+The kept code read with the pin low
+-----------------------------------
+
+The first bench released the trim pin right after the last search reading. At ff_hot the
+pin-low readings then differed from the pin-high ones by 77 and 84 uV (8 nA), and at ff_cold by
+87 uV.
+
+Cause: when the kept code is not the last code read, the filter still holds the servo's share of
+the last code at the release, and with the pin low that share decays over 0.1 ms, less than
+1 uV a microsecond, so the settle check cannot see it.
+
+Fix: the bench settles the kept code with the pin high before it releases the pin. The pin-low
+and pin-high readings then agree within 1.1 uV at ff_hot, and a released reading moved by less
+than 0.4 uV in the following 400 us.
+
 Benches
 -------
 
@@ -186,3 +289,14 @@ Benches
   read 0.5 MOhm. The test current is now 1 A each side.
 - A bench parameter named ``rhigh`` hid the kit's rhigh subcircuit, so every rhigh in the
   macro failed to expand. The load parameters are now ``rload_low`` and ``rload_high``.
+- The first pm_servo bench broke the servo loop with a series source at each input and read
+  the voltage ratio. With the trim pin high the loop gain on 10 kOhm read 1.53 above 3 MHz at
+  ff_hot, with a phase lead, where the servo can give at most its dc gain of 0.21. The bypass
+  loads the buffers with the filter capacitors through about 15 kOhm, so the servo input is no
+  longer a high impedance against the buffer output, and voltage injection is wrong there. The
+  bench now uses Tian probes, driven in antiphase on both inputs, and reads 0.15 to 0.21 with no
+  peak.
+- With the servo in, pm_buffer failed its phase check (98.9 degrees at 1 kHz). The servo loop
+  also runs through A1, so the break measured the servo loop at the open-loop gain of A1. The
+  servo's inputs are now held at ac in that bench, as the common-mode loop is, and pm_servo
+  judges the servo loop.

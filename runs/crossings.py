@@ -21,6 +21,7 @@ BLOCKS = {
     "pm_tc": ("tc_stage",),
     "pm_buffer": ("cm_buffer",),
     "trim": ("trim_dac",),
+    "pm_servo": ("dc_servo",),
 }
 SAMPLED = "trim"
 SAMPLES = 2
