@@ -46,3 +46,10 @@ stress:
 headroom:
 	@signoff sim runs/devices.toml headroom --corner ss_hot,ss_cold --schematic -j 2 --out build/headroom; \
 	$(PYTHON) runs/headroom.py --table doc/headroom.md --run build/headroom/spec/headroom --status $$? --command "make $@"
+
+# TRIMMED MISMATCH SAMPLES, outside CI, written to doc/mismatch.md and doc/drift.md
+# Each trims 16 samples and then runs THD and gm_load on them, JOBS at a time.
+.PHONY: mismatch drift
+JOBS ?= 4
+mismatch drift:
+	$(PYTHON) runs/mismatch.py $@ -j $(JOBS) --command "make $@"

@@ -17,6 +17,7 @@ ZERO = TrimCode(1, 0, 0)
 TRIM_TEMPERATURE = 27
 DRIFT_TEMPERATURES = (0, 85)
 DRIFT_VDD = 3.0
+DRIFT_CM_LIMIT_V = 0.05   # further from vcm, the solver found the common-mode loop at its end
 
 
 def environment(name):
@@ -146,9 +147,13 @@ def measure_drift(continuation, code, outp, outn):
     The test load is made 1 TOhm, an open circuit beside Rdm. Each temperature is an operating
     point of the whole macro by gmin stepping, 5 to 10 s at reltol 1e-6. Reltol stays at 1e-6
     because at 1e-4 the 0 C point of a tt sample converged only through the transient fallback,
-    3 mV away from the stepped solution. The fallback is refused like any other failure.
+    3 mV away from the stepped solution. The fallback is refused like any other failure. Where
+    the first attempt fails, the point is tried once more without the initial Newton iterations
+    (option noopiter), which converged at 0 C on a tt sample where the plain point did not.
+    A solution whose output common mode is off vcm is refused as well.
     """
     ngspice = continuation.ngspice
+    vcm = continuation.nodes[2]
     ngspice.command("delete all")
     continuation.vdd = DRIFT_VDD
     continuation.trim_pin = 0
@@ -158,7 +163,14 @@ def measure_drift(continuation, code, outp, outn):
     outputs = []
     for temperature in DRIFT_TEMPERATURES:
         ngspice.command(f"option temp={temperature}")
-        ngspice.op()
+        try:
+            ngspice.op()
+        except ConvergenceError:
+            ngspice.command("option noopiter")
+            ngspice.op()
+        common_mode = (ngspice.value(f"v({outp})") + ngspice.value(f"v({outn})")) / 2 - ngspice.value(f"v({vcm})")
+        if abs(common_mode) > DRIFT_CM_LIMIT_V:
+            raise ConvergenceError(f"open outputs at {temperature} C sit {common_mode * 1e3:+.0f} mV from vcm")
         outputs.append(ngspice.value(f"v({outp})") - ngspice.value(f"v({outn})"))
     return max(abs(output) for output in outputs), outputs
 

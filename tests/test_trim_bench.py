@@ -87,8 +87,9 @@ def test_trim_pin_is_set_with_every_reading(ngspice):
 # DRIFT
 
 def drift_stand_in():
-    """outp from vdd through a resistor of 1 %/K, outn held at 1 V, the code pins and the trim pin loaded alone."""
-    lines = ["drift stand-in", ".temp 27", "VDD vdd 0 3.3", "VREF vcm 0 1.32", "VOUTN outn 0 1",
+    """outp from vdd through a resistor of 1 %/K, outn held at 1 V, vcm at their mean, the code pins and
+    the trim pin loaded alone."""
+    lines = ["drift stand-in", ".temp 27", "VDD vdd 0 3.3", "BREF vcm 0 V=(v(outp)+v(outn))/2", "VOUTN outn 0 1",
              "RUP vdd outp 1k tc1=0.01", "RDOWN outp 0 1k", "RTEST outp outn 10k"]
     pins = [f"{dac}_{pin}" for dac in ("dacp", "dacn") for pin in PIN_NAMES] + ["trim"]
     for pin in pins:
@@ -126,14 +127,50 @@ def test_a_failed_drift_operating_point_raises(ngspice, monkeypatch):
 
     def failing(self, fallback=False):
         calls.append(fallback)
-        if len(calls) == 2:
+        if len(calls) in (2, 3):
             raise ConvergenceError("stand-in failure")
         return operating_point(self, fallback)
 
     monkeypatch.setattr(type(ngspice), "op", failing)
     with pytest.raises(ConvergenceError, match="stand-in"):
         bench.measure_drift(continuation, TrimCode(1, 0, 0), "outp", "outn")
-    assert calls == [False, False]
+    assert calls == [False, False, False]
+
+
+def test_a_failed_drift_point_is_tried_again_without_initial_iterations(ngspice, monkeypatch):
+    continuation = bench.Continuation(ngspice, drift_stand_in(), VDD, "outp", "outn", "vcm")
+    continuation.read(TrimCode(1, 0, 0))
+    operating_point = type(ngspice).op
+    calls = []
+
+    def failing_once(self, fallback=False):
+        calls.append(fallback)
+        if len(calls) == 1:
+            raise ConvergenceError("stand-in failure")
+        return operating_point(self, fallback)
+
+    commands = []
+    command = type(ngspice).command
+
+    def recording(self, text):
+        commands.append(text)
+        return command(self, text)
+
+    monkeypatch.setattr(type(ngspice), "op", failing_once)
+    monkeypatch.setattr(type(ngspice), "command", recording)
+    drift, outputs = bench.measure_drift(continuation, TrimCode(1, 0, 0), "outp", "outn")
+    assert outputs == pytest.approx([output(3.0, 0), output(3.0, 85)], abs=1e-6)
+    assert calls == [False, False, False]
+    assert commands.index("option noopiter") < commands.index("option temp=85")
+
+
+def test_drift_point_off_vcm_is_refused(ngspice):
+    # vcm held at 1.32 V, where the stand-in's outputs have their mean near 1.08 V at 85 C
+    lines = [line.replace("BREF vcm 0 V=(v(outp)+v(outn))/2", "VREF vcm 0 1.32") for line in drift_stand_in()]
+    continuation = bench.Continuation(ngspice, lines, VDD, "outp", "outn", "vcm")
+    continuation.read(TrimCode(1, 0, 0))
+    with pytest.raises(ConvergenceError, match="from vcm"):
+        bench.measure_drift(continuation, TrimCode(1, 0, 0), "outp", "outn")
 
 
 # WHOLE RUN

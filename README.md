@@ -15,6 +15,12 @@ through a third amplifier, so it does not load the outputs. That amplifier has a
 slow pairs behind low-passes a decade apart, so the loop keeps 45 degrees of phase wherever its
 gain exceeds one, with the load centre floating, grounded or with the electrodes lifted.
 
+Behind the blocking capacitors the outputs have no dc path but Rdm (1 MOhm across them), so a
+part trimmed at room temperature would drift out of its output window hot or cold. A dc servo
+senses the buffered outputs through a 1.1 kHz low-pass and takes a degenerated pair's current
+from xp and xn crosswise, which gives 16 to 24 uS of differential conductance at dc and almost
+none at 80 kHz. A `trim` pin bypasses its low-pass during the production trim.
+
 ```
             +----------+  vfp,vfn  +-----------+ outp ---+--------------> electrode (10 nF)
  vinp ----->| tc_stage |---------->| out_stage |          |   +-----------+
@@ -26,6 +32,7 @@ gain exceeds one, with the load centre floating, grounded or with the electrodes
                                            cm_amp vcm->|  |    mid     | R1, R2   |
                                                        |  |            +----------+
                         trim_dac N (outn) -------------+  +------ trim_dac P (outp)
+                 dc_servo: bp, bn -> low-pass (bypassed by trim) -> pair -> xn, xp
  ibias -> bias -> every block
 ```
 
@@ -85,6 +92,8 @@ On a fresh machine:
 | `make crossings` | runs each block's shortest bench at the three crossings of the corners into `doc/crossings.md` (outside CI) |
 | `make stress` | the largest Vgs, Vgd and Vds of every device at ff_cold into `doc/stress.md`, failing above the process maxima (outside CI) |
 | `make headroom` | the least vds - vdsat of the output devices at both slow corners into `doc/headroom.md` (outside CI) |
+| `make mismatch` | THD and gm_load on the 16 trimmed mismatch samples at ss_hot and ss_cold into `doc/mismatch.md` (outside CI) |
+| `make drift` | THD and gm_load at 0 C and 85 C at 3.0 V on the samples trimmed at tt, with their 27 C codes, into `doc/drift.md` (outside CI) |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
