@@ -18,6 +18,11 @@ TRIM_TEMPERATURE = 27
 DRIFT_TEMPERATURES = (0, 85)
 DRIFT_VDD = 3.0
 DRIFT_CM_LIMIT_V = 0.05   # further from vcm, the solver found the common-mode loop at its end
+DRIFT_HELD = "xdut."      # the macro's nodes, which the drift runs start from
+DRIFT_SPAN_S = 200e-6     # the servo and the common-mode filter settle within about 150 us
+DRIFT_STEP_S = 100e-9
+DRIFT_TAIL_S = 20e-6
+DRIFT_SETTLED_V = 20e-6
 
 
 def environment(name):
@@ -144,35 +149,64 @@ def alter(ngspice, device, parameter, value):
 def measure_drift(continuation, code, outp, outn):
     """Largest differential output at 0 C and 85 C on open outputs at 3.0 V, with the code found at 27 C.
 
-    The test load is made 1 TOhm, an open circuit beside Rdm. Each temperature is an operating
-    point of the whole macro by gmin stepping, 5 to 10 s at reltol 1e-6. Reltol stays at 1e-6
-    because at 1e-4 the 0 C point of a tt sample converged only through the transient fallback,
-    3 mV away from the stepped solution. The fallback is refused like any other failure. Where
-    the first attempt fails, the point is tried once more without the initial Newton iterations
-    (option noopiter), which converged at 0 C on a tt sample where the plain point did not.
-    A solution whose output common mode is off vcm is refused as well.
+    The test load is made 1 TOhm, an open circuit beside Rdm. Operating points of the macro at
+    3.0 V with open outputs failed at 0 C on about one tt sample in three, by every stepping
+    method and from a guess of every node, and fell back to ngspice's transient solution, which
+    can land on the common-mode loop at its end. So each temperature is a transient instead. It
+    starts with the macro's nodes held by .ic at the operating point at code 0 under the trim's
+    own conditions (the one that the search started from), which any temperature solves at once,
+    and runs until the outputs settle. A reading that still moves, or whose output common mode is
+    off vcm, fails.
     """
     ngspice = continuation.ngspice
     vcm = continuation.nodes[2]
+
+    # START
     ngspice.command("delete all")
-    continuation.vdd = DRIFT_VDD
-    continuation.trim_pin = 0
-    continuation._apply(code)
-    alter(ngspice, "vdd", "dc", DRIFT_VDD)
-    alter(ngspice, "rtest", "resistance", 1e12)
+    continuation.trim_pin = 1
+    continuation._apply(ZERO)
+    _operating_point(ngspice)
+    held = [name for name in ngspice.vectors()
+            if (name.startswith(DRIFT_HELD) or name in (outp, outn)) and not any(mark in name for mark in "#@(")]
+    start = [f".ic v({name})={ngspice.value(name):.9g}" for name in held]
+    lines = list(continuation.lines)
+
+    # OPEN OUTPUTS AT 3.0 V
     outputs = []
     for temperature in DRIFT_TEMPERATURES:
+        ngspice.load(lines[:-1] + start + lines[-1:])
+        ngspice.command("delete all")
+        continuation.vdd = DRIFT_VDD
+        continuation.trim_pin = 0
+        continuation._apply(code)
+        alter(ngspice, "vdd", "dc", DRIFT_VDD)
+        alter(ngspice, "rtest", "resistance", 1e12)
         ngspice.command(f"option temp={temperature}")
-        try:
-            ngspice.op()
-        except ConvergenceError:
-            ngspice.command("option noopiter")
-            ngspice.op()
-        common_mode = (ngspice.value(f"v({outp})") + ngspice.value(f"v({outn})")) / 2 - ngspice.value(f"v({vcm})")
+        ngspice.command("save " + " ".join(f"v({node})" for node in (outp, outn, vcm)))
+        ngspice.analysis(f"tran {DRIFT_STEP_S:g} {DRIFT_SPAN_S:g} 0 {DRIFT_STEP_S:g}")
+        time = ngspice.vector("time")
+        if time[-1] < DRIFT_SPAN_S * 0.999:
+            raise ConvergenceError(f"the drift run at {temperature} C stopped at {time[-1]:.4g} s")
+        high, low, reference = (ngspice.vector(f"v({node})") for node in (outp, outn, vcm))
+        difference = high - low
+        tail = time >= time[-1] - DRIFT_TAIL_S
+        moving = float(numpy.ptp(difference[tail]))
+        if moving > DRIFT_SETTLED_V:
+            raise ConvergenceError(f"open outputs at {temperature} C not settled: {moving * 1e6:.1f} uV over "
+                                   f"the last {DRIFT_TAIL_S * 1e6:g} us")
+        common_mode = (high[-1] + low[-1]) / 2 - reference[-1]
         if abs(common_mode) > DRIFT_CM_LIMIT_V:
             raise ConvergenceError(f"open outputs at {temperature} C sit {common_mode * 1e3:+.0f} mV from vcm")
-        outputs.append(ngspice.value(f"v({outp})") - ngspice.value(f"v({outn})"))
+        outputs.append(float(difference[-1]))
     return max(abs(output) for output in outputs), outputs
+
+
+def _operating_point(ngspice):
+    try:
+        ngspice.op()
+    except ConvergenceError:
+        ngspice.command("option noopiter")
+        ngspice.op()
 
 
 def main(argv=None):

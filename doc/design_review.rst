@@ -33,8 +33,9 @@ First review
        residual gives 0.1 V a side and the outputs leave the window at ss_cold.
      - major
      - Rdm, 1 MOhm of rhigh across the outputs in out_stage.
-     - ``zout`` prints ``zout_1hz_kohm``. The recorded run of THD and gm_load after trim on
-       mismatch samples is not yet run.
+     - ``zout`` prints ``zout_1hz_kohm`` and, since the dc servo, ``servo_gdc_us``. ``make
+       mismatch`` records THD, gm_load and the output levels a side on the 16 trimmed samples at
+       ss_hot and ss_cold (``doc/mismatch.md``).
    * - R3
      - A sine started at zero phase leaves 0.2 V on the blocking capacitors for the whole run.
      - major
@@ -120,9 +121,9 @@ Second review
      - A part trimmed at 27 C drifts at 85 C, because gm falls at constant DAC current. Some
        0.35 uA is left, 0.14 V a side behind the blocking capacitors.
      - major
-     - Not built. A slow differential servo from bp and bn to the output currents, rolled off
-       well below 80 kHz, is the intended fix.
-     - Pending: THD and gm_load on mismatch samples at 0 C and 85 C with the codes found at 27 C.
+     - The dc servo beside Rdm, reviewed as V1 to V5 below.
+     - The project row ``drift`` on the 16 trim samples at tt, and ``make drift``, THD and gm_load
+       at 0 C and 85 C at 3.0 V with the codes found at 27 C (``doc/drift.md``).
    * - S3
      - The assembled core is never checked by DRC or LVS, so a short between blocks passes.
      - major
@@ -133,9 +134,11 @@ Second review
      - Rectified signal current shifts the outputs with a 4 ms time constant, which a 75 us run
        never shows.
      - major
-     - Not built. The mismatch runs must preset the blocking capacitors to the settled shift from
-       the measured mean current and the dc output resistance, and iterate.
-     - Pending with the recorded mismatch runs.
+     - The recorded runs preset the blocking capacitors to the settled shift, the mean load
+       current over a period divided by the dc differential conductance, and repeat until the
+       shift moves less than 1 mV. The servo shortens the time constant to 5 nF over G_dc, 0.2 to
+       0.35 ms.
+     - ``make mismatch`` and ``make drift``, whose tables give the runs that each load needed.
 
 Review of the first cut
 -----------------------

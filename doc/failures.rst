@@ -296,6 +296,16 @@ Benches
   longer a high impedance against the buffer output, and voltage injection is wrong there. The
   bench now uses Tian probes, driven in antiphase on both inputs, and reads 0.15 to 0.21 with no
   peak.
+- The drift reading of the trim bench took an operating point at 0 C and at 85 C with open
+  outputs at 3.0 V. At tt it failed on 6 of 16 samples: the 0 C point converged only through
+  ngspice's transient fallback, which the bench refuses, because that fallback can land on the
+  state with the common-mode loop at its end. Skipping the initial Newton iterations (option
+  noopiter) mended sample 2 but not the other five, and neither did a guess of every node, KLU,
+  more iterations, or a dc sweep of the supply or of the temperature from a converged point.
+  Each temperature is now a 200 us transient that starts with the macro's nodes held by .ic at
+  the operating point of the search's start (code 0, 27 C, 10 kOhm), and it must settle within
+  20 uV over its last 20 us. On sample 3, for example, it reads -32.99 mV at 85 C, as the dc sweep
+  of the supply from 3.3 V did. All 16 tt samples then passed, at about 100 s a sample.
 - With the servo in, pm_buffer failed its phase check (98.9 degrees at 1 kHz). The servo loop
   also runs through A1, so the break measured the servo loop at the open-loop gain of A1. The
   servo's inputs are now held at ac in that bench, as the common-mode loop is, and pm_servo

@@ -104,22 +104,30 @@ def output(vdd, temperature, load=None):
     return (vdd / upper + 1 / load) / (1 / upper + 1 / 1e3 + 1 / load) - 1
 
 
-def test_drift_reads_open_outputs_at_both_temperatures(ngspice):
+def test_drift_reads_open_outputs_at_both_temperatures(ngspice, monkeypatch):
     continuation = bench.Continuation(ngspice, drift_stand_in(), VDD, "outp", "outn", "vcm")
     code = TrimCode(1, 2, 5)
     reading, _ = continuation.read(code)
     assert reading == pytest.approx(output(VDD, 27, load=10e3), abs=1e-6)
+    altered = {}
+    alter = bench.alter
+
+    def recording(simulator, device, parameter, value):
+        altered[device] = value
+        return alter(simulator, device, parameter, value)
+
+    monkeypatch.setattr(bench, "alter", recording)
     drift, outputs = bench.measure_drift(continuation, code, "outp", "outn")
 
     # 0.734 V at 0 C and 0.163 V at 85 C, where a loaded output or 3.3 V would read otherwise
     assert outputs == pytest.approx([output(3.0, 0), output(3.0, 85)], abs=1e-6)
     assert drift == pytest.approx(output(3.0, 0), abs=1e-6)
-    pins = {pin: ngspice.value(f"v({pin})") for pin in code.pins()}
+    pins = {pin: altered[f"v{pin}"] for pin in code.pins()}
     assert pins == pytest.approx({pin: 3.0 * bit for pin, bit in code.pins().items()}, abs=1e-9)
-    assert ngspice.value("v(trim)") == 0
+    assert altered["vtrim"] == 0 and altered["vdd"] == 3.0 and altered["rtest"] == 1e12
 
 
-def test_a_failed_drift_operating_point_raises(ngspice, monkeypatch):
+def test_a_failed_start_of_the_drift_runs_raises(ngspice, monkeypatch):
     continuation = bench.Continuation(ngspice, drift_stand_in(), VDD, "outp", "outn", "vcm")
     continuation.read(TrimCode(1, 0, 0))
     operating_point = type(ngspice).op
@@ -127,17 +135,15 @@ def test_a_failed_drift_operating_point_raises(ngspice, monkeypatch):
 
     def failing(self, fallback=False):
         calls.append(fallback)
-        if len(calls) in (2, 3):
-            raise ConvergenceError("stand-in failure")
-        return operating_point(self, fallback)
+        raise ConvergenceError("stand-in failure")
 
     monkeypatch.setattr(type(ngspice), "op", failing)
     with pytest.raises(ConvergenceError, match="stand-in"):
         bench.measure_drift(continuation, TrimCode(1, 0, 0), "outp", "outn")
-    assert calls == [False, False, False]
+    assert calls == [False, False]
 
 
-def test_a_failed_drift_point_is_tried_again_without_initial_iterations(ngspice, monkeypatch):
+def test_a_failed_start_is_tried_again_without_initial_iterations(ngspice, monkeypatch):
     continuation = bench.Continuation(ngspice, drift_stand_in(), VDD, "outp", "outn", "vcm")
     continuation.read(TrimCode(1, 0, 0))
     operating_point = type(ngspice).op
@@ -160,8 +166,27 @@ def test_a_failed_drift_point_is_tried_again_without_initial_iterations(ngspice,
     monkeypatch.setattr(type(ngspice), "command", recording)
     drift, outputs = bench.measure_drift(continuation, TrimCode(1, 0, 0), "outp", "outn")
     assert outputs == pytest.approx([output(3.0, 0), output(3.0, 85)], abs=1e-6)
-    assert calls == [False, False, False]
-    assert commands.index("option noopiter") < commands.index("option temp=85")
+    assert calls == [False, False]
+    assert commands.index("option noopiter") < commands.index("option temp=0")
+
+
+def test_drift_runs_start_from_the_code_zero_point(ngspice, monkeypatch):
+    continuation = bench.Continuation(ngspice, drift_stand_in(), VDD, "outp", "outn", "vcm")
+    continuation.read(TrimCode(1, 0, 0))
+    loaded = []
+    load = type(ngspice).load
+
+    def recording(self, lines):
+        loaded.append(list(lines))
+        return load(self, lines)
+
+    monkeypatch.setattr(type(ngspice), "load", recording)
+    bench.measure_drift(continuation, TrimCode(1, 2, 5), "outp", "outn")
+    assert len(loaded) == len(bench.DRIFT_TEMPERATURES)
+    held = [line for line in loaded[-1] if line.startswith(".ic")]
+    # outp at code 0 with the 10 kOhm load at 27 C and 3.3 V, as the search started
+    assert f".ic v(outp)={output(VDD, 27, load=10e3) + 1:.9g}" in held
+    assert loaded[-1][-1] == ".end" and all("#" not in line for line in held)
 
 
 def test_drift_point_off_vcm_is_refused(ngspice):
@@ -170,6 +195,16 @@ def test_drift_point_off_vcm_is_refused(ngspice):
     continuation = bench.Continuation(ngspice, lines, VDD, "outp", "outn", "vcm")
     continuation.read(TrimCode(1, 0, 0))
     with pytest.raises(ConvergenceError, match="from vcm"):
+        bench.measure_drift(continuation, TrimCode(1, 0, 0), "outp", "outn")
+
+
+def test_drift_point_still_moving_is_refused(ngspice):
+    # 1 mF on outp behind about 500 Ohm settles with 0.5 s, far beyond the run
+    lines = drift_stand_in()
+    lines.insert(-1, "CSLOW outp 0 1m")
+    continuation = bench.Continuation(ngspice, lines, VDD, "outp", "outn", "vcm")
+    continuation.code = TrimCode(1, 0, 0)
+    with pytest.raises(ConvergenceError, match="not settled"):
         bench.measure_drift(continuation, TrimCode(1, 0, 0), "outp", "outn")
 
 
