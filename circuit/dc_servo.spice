@@ -49,7 +49,7 @@ XBYPASSN fn trim_off bn vdd sg13_hv_pmos w=32u l=0.5u ng=4
 * outn current. Degeneration in rhigh lets G_dc track Rdm over the resistor corners.
 XPAIRP xn fp sp vss sg13_hv_nmos w=10u l=2u    ; weak inversion at 0.5 uA
 XPAIRN xp fn sn vss sg13_hv_nmos w=10u l=2u
-XDEGP sp tail vss rhigh w=0.5u l=49u b=0    ; 145 kOhm
+XDEGP sp tail vss rhigh w=0.5u l=49u b=0    ; 145 kOhm, about 200 kOhm in effect, as the sources move against the substrate
 XDEGN sn tail vss rhigh w=0.5u l=49u b=0
 XTAIL tail vbs vss vss sg13_hv_nmos w=2u l=8u    ; vbs unit, 1 uA, range +/- 5.5 uA at the outputs
 

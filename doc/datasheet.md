@@ -155,12 +155,18 @@ made it.
 
 | Run | Table | Result |
 |---|---|---|
-| `make crossings` | Crossings (doc/crossings.md) | Every row of pm_cm, pm_tc, pm_buffer, zout, function and trim met at ss 3.0 V 0 C with low passives, ff 3.6 V 0 C and ff 3.0 V 85 C with high passives. Least pm_cm 53.8 deg, least Zout 525 kOhm. function_typical, a tt row, is printed there as missed |
-| `make stress` | Device stress (doc/stress.md) | Passed at ff_cold. Largest Vgs 2.77 V, Vgd 3.06 V and Vds 3.26 V against 3.3, 3.3 and 5.3 V |
-| `make headroom` | Headroom (doc/headroom.md) | Every output device saturated at ss_hot and ss_cold. Least vds - vdsat 26 mV (common-mode sink units, ss_cold) and 77 mV (M7, M8, ss_cold) |
+| `make crossings` | Crossings (doc/crossings.md) | Every row of pm_cm, pm_servo, pm_tc, pm_buffer, zout and function met at ss 3.0 V 0 C with low passives, ff 3.6 V 0 C and ff 3.0 V 85 C with high passives. The trim met its rows on five of six samples. Sample 2 at ff 3.6 V 0 C stopped with ngspice's "timestep too small" at its first coarse step, on every restart (listed as crossings_trim in signoff/pending). function_typical, a tt row, is printed there as missed |
+| `make stress` | Device stress (doc/stress.md) | Passed at ff_cold for all 512 devices, the servo's included. Largest Vgs 2.77 V, Vgd 3.06 V and Vds 3.26 V against 3.3, 3.3 and 5.3 V |
+| `make headroom` | Headroom (doc/headroom.md) | Every output device saturated at ss_hot and ss_cold. Least vds - vdsat 25 mV (common-mode sink units, ss_cold) and 76 mV (M7, M8, ss_cold) |
+| `make mismatch` | Trimmed mismatch samples (doc/mismatch.md) | All 16 samples at ss_hot and 10 of 16 at ss_cold gave figures: THD at most 0.090%, gm_load change at most 0.27%, outputs from 0.656 V to 1.982 V. At ss_cold 6 samples stopped because the operating point at the trimmed code converged only through ngspice's transient fallback (listed as mismatch_after_trim in signoff/pending) |
+| `make drift` | Drift of a room-temperature trim (doc/drift.md) | With the codes found at 27 C on the 16 tt samples, 13 samples at 0 C and all 16 at 85 C, both at 3.0 V, gave figures: THD at most 0.092%, gm_load change at most 0.31%, outputs from 0.584 V to 2.040 V. At 0 C 3 samples stopped as in `make mismatch` (listed as trim_temperature_drift in signoff/pending) |
+
+The tables of crossings and headroom name their commit "plus uncommitted changes". Those changes
+were the tables of the other recorded runs, written into the same work tree; the circuits were
+those of the commit.
 
 ## Not yet characterised
 
 - THD and Zout on the extracted core, and the model's agreement with the transistors.
-- THD and gm_load on trimmed mismatch samples, and the drift of a trimmed part with temperature,
-  which waits for the dc servo.
+- THD and gm_load on the six ss_cold samples of `make mismatch` and the three 0 C samples of
+  `make drift` whose operating point did not converge.
