@@ -58,6 +58,7 @@ def loops(runs, target, stamp):
     curves = [("pm_tc", "pm_tc.txt", "transconductance loop")]
     curves += [("pm_cm", f"pm_cm_{load}.txt", f"common mode, {load}") for load in LOADS]
     curves += [("pm_buffer", "pm_buffer.txt", "buffer A1")]
+    curves += [("pm_servo", f"pm_servo_{load}.txt", f"dc servo, {load}") for load in ("float500", "open")]
     for bench, name, label in curves:
         path = runs / bench / "tt" / name
         if not path.is_file():
