@@ -2,13 +2,16 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function thd gm_load zout noise pm_tc pm_cm pm_buffer startup trim
 
-.PHONY: test unit signoff sim gmid pending datasheet
+.PHONY: test unit layout signoff sim gmid pending datasheet
 
 # WHAT CI RUNS
-test: unit pending signoff
+test: unit pending layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	$(PYTHON) layout/core.py
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -27,9 +30,21 @@ gmid:
 
 # DATASHEET TABLES AND PLOTS, from the last whole run in build/ (plots need matplotlib)
 datasheet:
-	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="..."'; exit 1; }
-	$(PYTHON) doc/tables.py --run "$(RUN)"
+	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="..." SCHEMATIC_RUN="..."'; exit 1; }
+	@test -n "$(SCHEMATIC_RUN)" || { echo 'name the schematic run: make datasheet RUN="..." SCHEMATIC_RUN="..."'; exit 1; }
+	$(PYTHON) doc/tables.py --run "$(RUN)" --schematic-run "$(SCHEMATIC_RUN)" --schematic-values build/schematic/spec/values.csv
 	$(PYTHON) doc/plots.py --stamp "$(RUN)"
+
+# THE MARGINS ON THE SCHEMATIC, outside CI, beside the extracted ones in the datasheet
+# signoff sim exits non-zero on a missed row and still writes its values.
+.PHONY: schematic layout-png
+schematic:
+	-signoff sim signoff/waidrive.toml thd zout gm_load pm_tc pm_cm pm_buffer pm_servo \
+	    --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic -j 4 --out build/schematic
+
+# LAYOUT PLOT, outside CI, written from the GDS with KLayout
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/waidrive_core.gds doc/img/core_layout.png 1000
 
 # CROSSINGS OF THE CORNERS, outside CI, written to doc/crossings.md
 .PHONY: crossings

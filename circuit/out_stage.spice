@@ -2,71 +2,71 @@
 
 * FEEDBACK PAIR
 * one mirror unit each, 200 um2 at L 1.2 um to hold the K mirror offset near 2 uA
-XM5 dp vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8    ; gm/ID 10 at 64 uA
-XM6 dn vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
+XM5 dp vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6    ; gm/ID 10 at 64 uA, 32 um fingers, each within 20 um of a well tap
+XM6 dn vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
 
 * MIRROR OUTPUTS
 * eleven units a side, K = 11; separate instances so that every unit draws its own mismatch
-XM7A ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM7B ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM7C ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM7D ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM7E ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM7F ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM7G ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM7H ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM7I ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM7J ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM7K ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM8A en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM8B en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM8C en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM8D en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM8E en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM8F en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM8G en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM8H en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM8I en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM8J en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
-XM8K en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=8
+XM7A ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM7B ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM7C ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM7D ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM7E ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM7F ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM7G ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM7H ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM7I ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM7J ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM7K ep vfp vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM8A en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM8B en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM8C en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM8D en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM8E en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM8F en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM8G en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM8H en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM8I en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM8J en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
+XM8K en vfn vdd vdd sg13_hv_pmos w=192u l=1.2u ng=6
 
 * PMOS CASCODES
 * M3 holds the drain of M5 where M9 holds the drain of M7, so the mirror sees equal Vds
-XM3 xp vcp dp vdd sg13_hv_pmos w=48u l=0.5u ng=4    ; gm/ID 12 at 64 uA, Vdsat under 0.2 V
-XM4 xn vcp dn vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM9A outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM9B outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM9C outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM9D outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM9E outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM9F outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM9G outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM9H outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM9I outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM9J outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM9K outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM10A outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM10B outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM10C outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM10D outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM10E outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM10F outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM10G outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM10H outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM10I outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM10J outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=4
-XM10K outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=4
+XM3 xp vcp dp vdd sg13_hv_pmos w=48u l=0.5u ng=2    ; gm/ID 12 at 64 uA, Vdsat under 0.2 V
+XM4 xn vcp dn vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM9A outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM9B outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM9C outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM9D outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM9E outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM9F outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM9G outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM9H outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM9I outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM9J outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM9K outp vcp ep vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM10A outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM10B outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM10C outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM10D outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM10E outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM10F outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM10G outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM10H outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM10I outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM10J outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=2
+XM10K outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=2
 
 * NMOS CASCODES
 * L 1 um for the cascode gain that the output resistance needs, at 1.05 V of Vgs
-XM13A outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=10    ; 176 uA, gm/ID 14
-XM13B outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=10
-XM13C outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=10
-XM13D outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=10
-XM14A outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=10    ; 176 uA, gm/ID 14
-XM14B outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=10
-XM14C outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=10
-XM14D outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=10
+XM13A outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=5    ; 176 uA, gm/ID 14
+XM13B outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=5
+XM13C outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=5
+XM13D outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=5
+XM14A outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=5    ; 176 uA, gm/ID 14
+XM14B outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=5
+XM14C outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=5
+XM14D outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=5
 
 * CASCODE GATE HOLD
 * Cgd of the M13 and M14 units couples the output common mode onto vcn, which the bias diode
@@ -78,26 +78,26 @@ XCVCN2 vcn vss cap_cmim w=58u l=58u    ; 10 pF in all: 5 pF alone left the floor
 * OUTPUT SINKS
 * fixed part 664 uA from the replica line vbr. Weak inversion (gm/ID 18) and L 3 um let M11
 * run at 0.25 V with its offset near 0.8 uA; the area sits on the source of M13, not on the output
-XM11A sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=9    ; 66.4 uA
-XM11B sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM11C sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM11D sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM11E sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM11F sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM11G sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM11H sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM11I sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM11J sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM12A sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=9    ; 66.4 uA
-XM12B sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM12C sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM12D sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM12E sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM12F sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM12G sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM12H sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM12I sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
-XM12J sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=9
+XM11A sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6    ; 66.4 uA, 75 um fingers keep the extracted netlist short
+XM11B sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM11C sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM11D sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM11E sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM11F sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM11G sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM11H sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM11I sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM11J sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM12A sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6    ; 66.4 uA
+XM12B sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM12C sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM12D sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM12E sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM12F sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM12G sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM12H sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM12I sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM12J sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
 
 * REPLICA OF K TIMES I0
 * A quarter-size copy of M5 and of M6, each cascoded like M5, carries (I5 + I6)/4 = I0/2,
@@ -108,7 +108,7 @@ XMQ6 qn vfn vdd vdd sg13_hv_pmos w=48u l=1.2u ng=2
 XMQ3 vbr vcp qp vdd sg13_hv_pmos w=12u l=0.5u          ; M3 density, so the copies see the Vsd of M5
 XMQ4 vbr vcp qn vdd sg13_hv_pmos w=12u l=0.5u
 * wide-swing stack at the densities of M13 and M11, so the replica M11 sits at 0.25 V like the sinks
-XMR13 vbr vcn rs vss sg13_hv_nmos w=36.4u l=1u ng=2    ; 32 uA
+XMR13 vbr vcn rs vss sg13_hv_nmos w=36.4u l=1u ng=1    ; 32 uA
 XMR11 rs vbr vss vss sg13_hv_nmos w=217u l=3u ng=4     ; 4500 um / 20.75, so 664 uA in the sinks
 
 * COMMON-MODE PART
@@ -152,14 +152,5 @@ XRDMA outp rdm1 vss rhigh w=0.5u l=84.5u
 XRDMB rdm1 rdm2 vss rhigh w=0.5u l=84.5u
 XRDMC rdm2 rdm3 vss rhigh w=0.5u l=84.5u
 XRDMD rdm3 outn vss rhigh w=0.5u l=84.5u
-
-* WIRE LOADS
-* estimated routing capacitance, the outputs run to the pads and the buffers
-CWOP outp vss 100f
-CWON outn vss 100f
-CWFP vfp vss 100f
-CWFN vfn vss 100f
-CWSP sp vss 50f
-CWSN sn vss 50f
 
 .ends out_stage

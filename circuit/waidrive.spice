@@ -1,19 +1,6 @@
-* CORE
-* the blocks that will be drawn together, with the ends of the common-mode loop and of
-* buffer A1 brought out for the stability benches, and bn for the servo
-.subckt waidrive_core xp xn vfp vfn outp outn vcm vcmc_amp vcmc_sink a1_inn bp bn vcp vcn vbuf vdd vss
-XOUT xp xn vfp vfn outp outn vcmc_sink vcp vcn vdd vss out_stage
-XA1 outp a1_inn bp vbuf vdd vss cm_buffer
-XA2 outn bn bn vbuf vdd vss cm_buffer
-XSENSE bp bn mid vss cm_sense
-XA3 mid vcm vcmc_amp vbuf vdd vss cm_amp
-
-* WIRE LOADS
-CWBP bp vss 30f
-CWBN bn vss 30f
-CWMID mid vss 20f
-CWCMC vcmc_sink vss 50f
-.ends waidrive_core
+* UPPER LEVELS
+* waidrive_core is defined in waidrive_core.spice, which signoff lists as a cell with its layout,
+* so that every bench simulates its extraction
 
 * LOOPS
 * every block, with vf of the p half, vcmc, the inverting input of A1 and the servo's inputs left open
@@ -29,8 +16,12 @@ XDACP outp dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dac
 XDACN outn dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 vdac vdd vss trim_dac
 
 * WIRE LOADS
+* estimated routing outside the drawn core: the outputs run to the pads and the DACs
+CWOP outp vss 100f
+CWON outn vss 100f
 CWXP xp vss 50f
 CWXN xn vss 50f
+CWFP vfp_out vss 50f
 CWFN vfn vss 50f
 .ends waidrive_loops
 

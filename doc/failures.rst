@@ -273,6 +273,39 @@ Fix: the bench settles the kept code with the pin high before it releases the pi
 and pin-high readings then agree within 1.1 uV at ff_hot, and a released reading moved by less
 than 0.4 uV in the following 400 us.
 
+Dummy gates left floating
+-------------------------
+
+The first LVS of the drawn core found the gates of the cascode dummies and of the shorted sink
+replica on nets of their own.
+
+Cause: the strap that ties a dummy's gate to its drain landed left of the drain bar, on a via
+pad of its own. The mirror dummies hid the slip, because their pad fell on the vdd rail.
+
+Fix: the strap now lands on the first drain strip of the bar. The same LVS run caught a top
+join of the sense resistors on the wrong pair of segments, which was redrawn as ABBAABBA.
+
+Extracted core too slow for CI
+------------------------------
+
+With the first layout every bench ran on 926 extracted transistors in the core, one a finger,
+against about 150 instances on the schematic. THD at tt took 91 s against 45 s on the schematic,
+and one trim sample at ss_hot 87 s against about 45 s, which put CI near 37 minutes against the
+30 allowed.
+
+Cause: Magic extracts each finger as a device of its own, and the K mirror, the cascodes and the
+sinks were drawn with 24, 12, 20 and 50 um fingers.
+
+Fix: fewer, longer fingers in both the schematic and the layout. The mirror units have 32 um
+fingers (ng 6), which keeps every point of their active within 20 um of a well tap (LU.a), the
+PMOS cascodes 24 um (ng 2) with a well-tap rail added under them for the same rule, M13 and M14
+40 um (ng 5) and the sinks 75 um (ng 6). The core extracts to about 460 transistors, and THD at
+tt takes 80 s. The trim search also takes fewer readings. It predicts the coarse code from code 0
+and coarse 8, and the fine code from fine 0 and fine 16, and keeps each prediction only where the
+readings confirm the change of sign, falling back to the bit-by-bit search otherwise. On a
+monotonic DAC it keeps the same code as before, in 8 readings with the trim pin low against 11
+to 12, and a sample at ss_hot took 51 to 65 s.
+
 Benches
 -------
 

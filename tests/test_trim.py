@@ -1,15 +1,18 @@
 import math
 
+import numpy
 import pytest
 
-from waidrive.trim import (COARSE_A, FINE_A, LOAD_OHM, RESIDUAL_LIMIT_V, DacCode, TrimCode, TrimError, trim)
+import waidrive.trim
+from waidrive.trim import (COARSE_A, COARSE_MAX, FINE_A, FINE_MAX, LOAD_OHM, RESIDUAL_LIMIT_V, DacCode, TrimCode,
+                           TrimError, trim)
 
 
 class SyntheticDac:
     """Two sink-source DACs and the 10 kOhm load, with faults to plant."""
 
     def __init__(self, offset_a, coarse_a=COARSE_A, fine_a=FINE_A, swapped_sign=False, stuck=None,
-                 share=1.0, released_a=0.0):
+                 share=1.0, released_a=0.0, weights=None):
         self.offset_a = offset_a
         self.coarse_a = coarse_a
         self.fine_a = fine_a
@@ -17,6 +20,7 @@ class SyntheticDac:
         self.stuck = stuck or {}        # pin name such as dacp_c3 -> forced bit
         self.share = share              # part of every reading that the servo leaves
         self.released_a = released_a    # offset added with the trim pin low
+        self.weights = weights or {}    # bit such as c3 -> share of its nominal current
         self.codes = []
         self.codes_in_use = []
 
@@ -25,8 +29,8 @@ class SyntheticDac:
         for name, value in self.stuck.items():
             if name.startswith(prefix):
                 bits[name] = value
-        coarse = sum(bits[f"{prefix}_c{bit}"] << bit for bit in range(4))
-        fine = sum(bits[f"{prefix}_f{bit}"] << bit for bit in range(5))
+        coarse = sum(bits[f"{prefix}_c{bit}"] * self.weights.get(f"c{bit}", 1) * (1 << bit) for bit in range(4))
+        fine = sum(bits[f"{prefix}_f{bit}"] * self.weights.get(f"f{bit}", 1) * (1 << bit) for bit in range(5))
         sources = bits[f"{prefix}_sign"] != self.swapped_sign
         return (1 if sources else -1) * (coarse * self.coarse_a + fine * self.fine_a)
 
@@ -265,6 +269,106 @@ def test_bad_reading_during_search_fails(bad):
     with pytest.raises(TrimError):
         trim(read, written)
     assert written.results == []
+
+
+# AGAINST THE BINARY SEARCH
+
+def binary_search(reading_at, offset):
+    """The search as it was before the codes were predicted, kept as the reference."""
+    direction = -1 if offset > 0 else 1
+
+    def same_side(code):
+        return reading_at(code) * offset > 0
+
+    coarse = 0
+    for bit in range(3, -1, -1):
+        trial = coarse | (1 << bit)
+        if same_side(TrimCode(direction, trial, 0)):
+            coarse = trial
+    coarse_8 = reading_at(TrimCode(direction, 8, 0))
+    waidrive.trim._check_gain(offset, coarse_8, direction * 8 * COARSE_A, "coarse")
+    coarse_step = (coarse_8 - offset) / (direction * 8)
+
+    fine = 0
+    for bit in range(4, -1, -1):
+        trial = fine | (1 << bit)
+        if same_side(TrimCode(direction, coarse, trial)):
+            fine = trial
+    base = reading_at(TrimCode(direction, coarse, 0))
+    waidrive.trim._check_gain(base, reading_at(TrimCode(direction, coarse, 16)), direction * 16 * FINE_A, "fine")
+
+    below = TrimCode(direction, coarse, fine)
+    if fine < FINE_MAX:
+        above = TrimCode(direction, coarse, fine + 1)
+    elif coarse < COARSE_MAX:
+        above = TrimCode(direction, coarse + 1, 0)
+    else:
+        raise TrimError(f"search saturates at code {below.value:+d} without a change of sign")
+    if same_side(above):
+        raise TrimError(f"reading does not change sign between codes {below.value:+d} and {above.value:+d}")
+    kept = below if abs(reading_at(below)) <= abs(reading_at(above)) else above
+    return kept, coarse_step
+
+
+def outcome(dac):
+    """Kept code, residual and offset in coarse units, or the failure message."""
+    try:
+        result = trim(dac.read, None, dac.read_in_use)
+    except TrimError as error:
+        return str(error)
+    return result.code, result.reading, result.offset_coarse
+
+
+# Offsets in fine units off the whole numbers, from beyond full scale on one side to the other
+SWEEP = numpy.arange(-421.7, 421.7, 0.53)
+
+MONOTONIC = {
+    "nominal": {},
+    "servo share": {"share": 0.8},
+    "long coarse unit": {"coarse_a": 1.7e-6, "share": 0.9},
+    "short fine unit": {"fine_a": 0.9 * FINE_A, "coarse_a": 1.1 * COARSE_A},
+    "bit errors": {"weights": {"c3": 0.97, "c2": 1.03, "c0": 0.98, "f4": 0.98, "f3": 1.04, "f0": 0.95}},
+    "short msb": {"weights": {"c3": 0.9, "c1": 1.05, "f4": 0.95, "f2": 1.04}, "share": 0.85},
+    "long msb": {"weights": {"c3": 1.1, "c2": 0.95, "f4": 1.08, "f1": 0.9}},
+}
+
+
+@pytest.mark.parametrize("model", MONOTONIC)
+def test_kept_code_is_that_of_the_binary_search(model, monkeypatch):
+    dac = SyntheticDac(0.0, **MONOTONIC[model])
+    coarse = [dac.read(TrimCode(1, code, 0)) for code in range(COARSE_MAX + 1)]
+    fine = [dac.read(TrimCode(1, 0, code)) for code in range(FINE_MAX + 1)]
+    assert min(numpy.diff(coarse)) > 0 and min(numpy.diff(fine)) > 0
+
+    predicted = [outcome(SyntheticDac(units * FINE_A, **MONOTONIC[model])) for units in SWEEP]
+    monkeypatch.setattr(waidrive.trim, "_search", binary_search)
+    reference = [outcome(SyntheticDac(units * FINE_A, **MONOTONIC[model])) for units in SWEEP]
+    assert predicted == reference
+    assert sum(isinstance(result, tuple) for result in predicted) > len(SWEEP) / 2
+
+
+def test_a_missed_prediction_falls_back_to_the_binary_search(monkeypatch):
+    # c3 10 % short shortens the measured coarse step, so coarse 6 is predicted where 5 is right
+    dac = SyntheticDac(-7.37e-6, weights={"c3": 0.9})
+    result = run(dac)
+    assert result.code.value == 147
+    assert TrimCode(1, 6, 0) in dac.codes and TrimCode(1, 7, 0) not in dac.codes
+    monkeypatch.setattr(waidrive.trim, "_search", binary_search)
+    assert run(SyntheticDac(-7.37e-6, weights={"c3": 0.9})).code == result.code
+
+
+@pytest.mark.parametrize("model", ["nominal", "servo share", "long coarse unit", "short fine unit"])
+def test_linear_dac_takes_at_most_8_readings_with_the_trim_pin_low(model):
+    counts = []
+    for units in SWEEP:
+        dac = SyntheticDac(units * FINE_A, **MONOTONIC[model])
+        try:
+            run(dac, in_use=True)
+        except TrimError:
+            continue
+        counts.append(len(dac.codes) + len(dac.codes_in_use))
+    assert len(counts) > len(SWEEP) / 2
+    assert max(counts) <= 8
 
 
 # CODES

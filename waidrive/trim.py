@@ -141,7 +141,7 @@ def _checked(reading, code):
 
 
 def trim(read, write=None, read_in_use=None):
-    """Search the signed code that nulls the dc reading across the 10 kOhm load.
+    """Find the signed code that nulls the dc reading across the 10 kOhm load.
 
     read(code) applies a TrimCode to both DACs with the trim pin high and
     returns the differential dc reading in volts. read_in_use(code) reads
@@ -152,7 +152,8 @@ def trim(read, write=None, read_in_use=None):
     before anything is written. Besides the range and residual limits, the
     reading must move by 0.7 to 1.4 times the nominal step between code 0
     and coarse 8 and over fine 16, which catches a DAC of the wrong sign or
-    a step off by a factor of 2.
+    a step off by a factor of 2. A linear DAC takes at most 7 search
+    readings, and the reading with the trim pin low makes 8.
     """
     readings = []
     taken = {}
@@ -192,44 +193,82 @@ def trim(read, write=None, read_in_use=None):
 
 
 def _search(reading_at, offset):
-    """The kept code and the measured reading per coarse unit of positive code."""
+    """The kept code and the measured reading per coarse unit of positive code.
+
+    The coarse code is predicted on the straight line through code 0 and
+    coarse 8, and kept if its reading is on the side of the offset and the
+    next coarse code is not. The fine code is predicted likewise from fine 0
+    and fine 16 at that coarse code, and kept if the reading changes sign
+    between it and the next code up. A prediction that fails these readings
+    is replaced by a binary search of that stage, bit by bit from the top.
+    On a monotonic DAC both ways end on the same code. The kept code is
+    whichever of the last two reads closer to zero.
+    """
     # A positive code raises the reading
     direction = -1 if offset > 0 else 1
+
+    def at(coarse, fine=0):
+        return TrimCode(direction, coarse, fine)
 
     def same_side(code):
         return reading_at(code) * offset > 0
 
-    # COARSE SEARCH
-    coarse = 0
-    for bit in range(3, -1, -1):
-        trial = coarse | (1 << bit)
-        if same_side(TrimCode(direction, trial, 0)):
-            coarse = trial
-    coarse_8 = reading_at(TrimCode(direction, 8, 0))
+    # COARSE CODE
+    coarse_8 = reading_at(at(8))
     _check_gain(offset, coarse_8, direction * 8 * COARSE_A, "coarse")
     coarse_step = (coarse_8 - offset) / (direction * 8)
+    coarse = _short_of(8 * offset / (offset - coarse_8), COARSE_MAX)
+    if not same_side(at(coarse)) or coarse < COARSE_MAX and same_side(at(coarse + 1)):
+        coarse = _bisect(lambda trial: same_side(at(trial)), 4)
 
-    # FINE SEARCH
-    fine = 0
-    for bit in range(4, -1, -1):
-        trial = fine | (1 << bit)
-        if same_side(TrimCode(direction, coarse, trial)):
-            fine = trial
-    base = reading_at(TrimCode(direction, coarse, 0))
-    _check_gain(base, reading_at(TrimCode(direction, coarse, 16)), direction * 16 * FINE_A, "fine")
+    # FINE CODE
+    base = reading_at(at(coarse))
+    fine_16 = reading_at(at(coarse, 16))
+    _check_gain(base, fine_16, direction * 16 * FINE_A, "fine")
+    crossing = 16 * base / (base - fine_16)
+    fine = _short_of(crossing, FINE_MAX)
+    below = at(coarse, fine)
+    above = _next(below)
+
+    # The bench sets the kept code again before it releases the trim pin unless that code was the
+    # last one read, so the code predicted to be kept is read last.
+    if above is not None and crossing - fine <= 0.5:
+        reading_at(above)
+    if not same_side(below) or above is not None and same_side(above):
+        fine = _bisect(lambda trial: same_side(at(coarse, trial)), 5)
 
     # LAST TWO CODES
-    below = TrimCode(direction, coarse, fine)
-    if fine < FINE_MAX:
-        above = TrimCode(direction, coarse, fine + 1)
-    elif coarse < COARSE_MAX:
-        above = TrimCode(direction, coarse + 1, 0)
-    else:
+    below = at(coarse, fine)
+    above = _next(below)
+    if above is None:
         raise TrimError(f"search saturates at code {below.value:+d} without a change of sign")
     if same_side(above):
         raise TrimError(f"reading does not change sign between codes {below.value:+d} and {above.value:+d}")
     kept = below if abs(reading_at(below)) <= abs(reading_at(above)) else above
     return kept, coarse_step
+
+
+def _short_of(crossing, top):
+    """Last whole code before the predicted crossing, within 0 .. top."""
+    return min(max(math.ceil(crossing) - 1, 0), top)
+
+
+def _bisect(same_side, bits):
+    """Highest code still on the side of the offset, bit by bit from the top."""
+    code = 0
+    for bit in range(bits - 1, -1, -1):
+        if same_side(code | 1 << bit):
+            code |= 1 << bit
+    return code
+
+
+def _next(code):
+    """The next code up in magnitude, None at full scale."""
+    if code.fine < FINE_MAX:
+        return TrimCode(code.direction, code.coarse, code.fine + 1)
+    if code.coarse < COARSE_MAX:
+        return TrimCode(code.direction, code.coarse + 1, 0)
+    return None
 
 
 def _check_gain(start, end, current, name):
