@@ -59,14 +59,14 @@ XM10K outn vcp en vdd sg13_hv_pmos w=48u l=0.5u ng=2
 
 * NMOS CASCODES
 * L 1 um for the cascode gain that the output resistance needs, at 1.05 V of Vgs
-XM13A outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=5    ; 176 uA, gm/ID 14
-XM13B outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=5
-XM13C outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=5
-XM13D outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=5
-XM14A outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=5    ; 176 uA, gm/ID 14
-XM14B outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=5
-XM14C outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=5
-XM14D outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=5
+XM13A outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=4    ; 176 uA, gm/ID 14
+XM13B outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=4
+XM13C outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=4
+XM13D outp vcn sp vss sg13_hv_nmos w=200u l=1u ng=4
+XM14A outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=4    ; 176 uA, gm/ID 14
+XM14B outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=4
+XM14C outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=4
+XM14D outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=4
 
 * CASCODE GATE HOLD
 * Cgd of the M13 and M14 units couples the output common mode onto vcn, which the bias diode
@@ -78,26 +78,26 @@ XCVCN2 vcn vss cap_cmim w=58u l=58u    ; 10 pF in all: 5 pF alone left the floor
 * OUTPUT SINKS
 * fixed part 664 uA from the replica line vbr. Weak inversion (gm/ID 18) and L 3 um let M11
 * run at 0.25 V with its offset near 0.8 uA; the area sits on the source of M13, not on the output
-XM11A sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6    ; 66.4 uA, 75 um fingers keep the extracted netlist short
-XM11B sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM11C sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM11D sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM11E sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM11F sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM11G sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM11H sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM11I sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM11J sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM12A sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6    ; 66.4 uA
-XM12B sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM12C sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM12D sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM12E sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM12F sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM12G sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM12H sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM12I sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
-XM12J sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=6
+XM11A sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=4    ; 66.4 uA, 112.5 um fingers keep the extracted netlist short
+XM11B sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM11C sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM11D sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM11E sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM11F sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM11G sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM11H sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM11I sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM11J sp vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM12A sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=4    ; 66.4 uA
+XM12B sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM12C sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM12D sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM12E sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM12F sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM12G sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM12H sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM12I sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
+XM12J sn vbr vss vss sg13_hv_nmos w=450u l=3u ng=4
 
 * REPLICA OF K TIMES I0
 * A quarter-size copy of M5 and of M6, each cascoded like M5, carries (I5 + I6)/4 = I0/2,
@@ -109,42 +109,26 @@ XMQ3 vbr vcp qp vdd sg13_hv_pmos w=12u l=0.5u          ; M3 density, so the copi
 XMQ4 vbr vcp qn vdd sg13_hv_pmos w=12u l=0.5u
 * wide-swing stack at the densities of M13 and M11, so the replica M11 sits at 0.25 V like the sinks
 XMR13 vbr vcn rs vss sg13_hv_nmos w=36.4u l=1u ng=1    ; 32 uA
-XMR11 rs vbr vss vss sg13_hv_nmos w=217u l=3u ng=4     ; 4500 um / 20.75, so 664 uA in the sinks
+XMR11 rs vbr vss vss sg13_hv_nmos w=217u l=3u ng=2     ; 4500 um / 20.75, so 664 uA in the sinks
 
 * COMMON-MODE PART
-* sixteen vcmc units a side, 40 uA at rest and 0 to 80 uA over the range of cm_amp
-XM11C1 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C2 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C3 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C4 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C5 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C6 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C7 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C8 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C9 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C10 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C11 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C12 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C13 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C14 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C15 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM11C16 sp vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C1 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C2 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C3 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C4 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C5 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C6 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C7 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C8 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C9 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C10 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C11 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C12 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C13 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C14 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C15 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
-XM12C16 sn vcmc vss vss sg13_hv_nmos w=2u l=2u
+* eight double vcmc units a side, 40 uA at rest and 0 to 80 uA over the range of cm_amp
+XM11C1 sp vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM11C2 sp vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM11C3 sp vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM11C4 sp vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM11C5 sp vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM11C6 sp vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM11C7 sp vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM11C8 sp vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM12C1 sn vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM12C2 sn vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM12C3 sn vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM12C4 sn vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM12C5 sn vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM12C6 sn vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM12C7 sn vcmc vss vss sg13_hv_nmos w=4u l=2u
+XM12C8 sn vcmc vss vss sg13_hv_nmos w=4u l=2u
 
 * RDM
 * 1 MOhm of rhigh across the outputs bounds the dc differential voltage behind the blocking capacitors

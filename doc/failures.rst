@@ -288,23 +288,36 @@ join of the sense resistors on the wrong pair of segments, which was redrawn as 
 Extracted core too slow for CI
 ------------------------------
 
-With the first layout every bench ran on 926 extracted transistors in the core, one a finger,
-against about 150 instances on the schematic. THD at tt took 91 s against 45 s on the schematic,
-and one trim sample at ss_hot 87 s against about 45 s, which put CI near 37 minutes against the
-30 allowed.
+The first CI run on the extracted core took 44 minutes against the 30 allowed, with 248 CPU
+minutes against 145 on the schematic. Every bench ran on 926 extracted transistors in the core,
+one a finger, against about 150 instances on the schematic, and THD at tt took 91 s against 45 s.
+Two runs set the tail: pm_cm and pm_servo at ss_cold, 756 s and 797 s, where each of their two
+operating points (one a Tian injection) spent about six minutes in gmin stepping.
 
-Cause: Magic extracts each finger as a device of its own, and the K mirror, the cascodes and the
-sinks were drawn with 24, 12, 20 and 50 um fingers.
+Cause: Magic extracts each finger as a device of its own, and the K mirror, the cascodes, M13 and
+M14 and the sinks were drawn with 24, 12, 20 and 50 um fingers. The operating points at ss_cold
+first ran the direct Newton iteration to its limit from the initial guess, and the gmin stepping
+that followed started from where that had left the nodes.
 
-Fix: fewer, longer fingers in both the schematic and the layout. The mirror units have 32 um
-fingers (ng 6), which keeps every point of their active within 20 um of a well tap (LU.a), the
-PMOS cascodes 24 um (ng 2) with a well-tap rail added under them for the same rule, M13 and M14
-40 um (ng 5) and the sinks 75 um (ng 6). The core extracts to about 460 transistors, and THD at
-tt takes 80 s. The trim search also takes fewer readings. It predicts the coarse code from code 0
-and coarse 8, and the fine code from fine 0 and fine 16, and keeps each prediction only where the
-readings confirm the change of sign, falling back to the bit-by-bit search otherwise. On a
-monotonic DAC it keeps the same code as before, in 8 readings with the trim pin low against 11
-to 12, and a sample at ss_hot took 51 to 65 s.
+Fix, in three parts:
+
+- Fewer, longer fingers in both the schematic and the layout. The mirror units have 32 um
+  fingers (ng 6), which keeps every point of their active within 20 um of a well tap (LU.a), the
+  PMOS cascodes 24 um (ng 2) with a well-tap rail added under them for the same rule, M13 and M14
+  50 um (ng 4), the sinks 112.5 um (ng 4) and MR11 108.5 um (ng 2). The common-mode units are
+  eight 4 um units a side in place of sixteen of 2 um. The core extracts to about 400
+  transistors.
+- The option noopiter skips the direct iteration, so gmin stepping starts from the initial
+  guess. The operating point of the four-load pm_cm deck at ss_cold then took 54 s against
+  446 s, to the same node voltages within 1e-10 V, and the two benches took 134 s and 130 s.
+  THD at tt and two trims at ss_cold gave the same figures with and without it. KLU, which we
+  also tried, brought that operating point to 40 s on the first layout but on the second failed
+  gmin and source stepping and fell back to a transient, which landed on the wrong state, so
+  it was dropped.
+- The trim search takes fewer readings. It predicts the coarse code from code 0 and coarse 8,
+  and the fine code from fine 0 and fine 16, and keeps each prediction only where the readings
+  confirm the change of sign, falling back to the bit-by-bit search otherwise. On a monotonic DAC
+  it keeps the same code as before, in 8 readings with the trim pin low against 11 to 12.
 
 Benches
 -------

@@ -158,11 +158,12 @@ def drop(channel, net, x, y, metal):
     track = channel.y[net]
     if abs(y - track) > 0.01:
         box(METAL[2], x - 0.15, min(y, track), x + 0.15, max(y, track))
-    vias(x, track, 2, 3)
-    for other in channel.pads.setdefault(net, []):
-        if abs(other - x) < 1.0:
-            box(METAL[2], min(x, other), track - 0.2, max(x, other), track + 0.2)
-    channel.pads[net].append(x)
+    near = [other for other in channel.pads.setdefault(net, []) if abs(other - x) < 1.0]
+    for other in near:
+        box(METAL[2], min(x, other), track - 0.2, max(x, other), track + 0.2)
+    if not near:
+        vias(x, track, 2, 3)
+        channel.pads[net].append(x)
     channel.reach(net, x)
 
 
@@ -205,9 +206,10 @@ def riser(net, x, *channels, low=None, high=None):
     risers.setdefault(net, []).append((x, min(ys), max(ys)))
 
 
-def rail(x0, x1, y0, y1, tap, well=None):
-    """A Metal1 rail with a row of substrate (p) or well (n) contacts along its middle."""
+def rail(x0, x1, y0, y1, tap, taps=None):
+    """A Metal1 rail with a row of substrate (p) or well (n) contacts along its middle, or along taps only."""
     box(METAL[1], x0, y0, x1, y1)
+    x0, x1 = taps or (x0, x1)
     middle = (y0 + y1) / 2
     box(ACTIV, x0 + 0.2, middle - 0.3, x1 - 0.2, middle + 0.3)
     if tap == "p":
@@ -230,11 +232,11 @@ MIRROR = Device("pmosHV", w="192u", l="1.2u", ng="6")
 REPLICA = Device("pmosHV", w="48u", l="1.2u", ng="2")
 CASCODE = Device("pmosHV", w="48u", l="0.5u", ng="2")
 REPLICA_CASCODE = Device("pmosHV", w="12u", l="0.5u", ng="1")
-NCASCODE = Device("nmosHV", w="200u", l="1u", ng="5")
+NCASCODE = Device("nmosHV", w="200u", l="1u", ng="4")
 NREPLICA = Device("nmosHV", w="36.4u", l="1u", ng="1")
-SINK = Device("nmosHV", w="450u", l="3u", ng="6")
-SINK_REPLICA = Device("nmosHV", w="217u", l="3u", ng="4")
-CM_UNIT = Device("nmosHV", w="2u", l="2u", ng="1")
+SINK = Device("nmosHV", w="450u", l="3u", ng="4")
+SINK_REPLICA = Device("nmosHV", w="217u", l="3u", ng="2")
+CM_UNIT = Device("nmosHV", w="4u", l="2u", ng="1")
 
 groups = ["ABBA"] * 3 + ["BAAB"] * 3
 sides = "".join(groups)
@@ -331,7 +333,7 @@ sink_gap = 2.0
 
 def sink_row(order, y, channel):
     widths = [SINK_REPLICA.width if kind in "RS" else SINK.width for kind in order]
-    x = centre - (sum(widths) + sink_gap * (len(order) - 1)) / 2
+    x = sink_span[0] + 1.5
     for kind, width in zip(order, widths):
         if kind == "R":
             unit = mos(SINK_REPLICA, x, y, "rs", "vbr", "vss")
@@ -344,9 +346,11 @@ def sink_row(order, y, channel):
             gate_up(unit, channel)
             top_up(unit, channel)
         x += width + sink_gap
-    rail(rows_x0, rows_x1, y - 2.7, y - 0.9, "p")
+    rail(rows_x0, rows_x1, y - 2.7, y - 0.9, "p", taps=sink_span)
 
 
+sink_width = 10 * SINK.width + SINK_REPLICA.width + 10 * sink_gap
+sink_span = (centre - sink_width / 2 - 1.5, centre + sink_width / 2 + 1.5)
 sink1_y = channel_c.bottom - 1.6 - max(SINK.finger, SINK_REPLICA.finger)
 sink_row("ABABARBABAB", sink1_y, channel_c)
 channel_d = Channel(sink1_y - 3.0, ["sp", "sn", "vbr"])
@@ -354,17 +358,17 @@ sink2_y = channel_d.bottom - 1.6 - max(SINK.finger, SINK_REPLICA.finger)
 sink_row("BABABSABABA", sink2_y, channel_d)
 
 # COMMON-MODE UNITS
-# Thirty-two 2 um units in ABBA groups under the sinks, half on each side
+# Sixteen 4 um units in ABBA groups under the sinks, half on each side
 channel_e = Channel(sink2_y - 3.0, ["sp", "sn", "vcmc_sink"])
 units_y = channel_e.bottom - 1.6 - CM_UNIT.finger
 units_gap = 1.6
-units_x = centre - (32 * CM_UNIT.width + 31 * units_gap) / 2
-for index, kind in enumerate("ABBA" * 8):
+units_x = centre - (16 * CM_UNIT.width + 15 * units_gap) / 2
+for index, kind in enumerate("ABBA" * 4):
     unit = mos(CM_UNIT, units_x + index * (CM_UNIT.width + units_gap), units_y,
                "s" + ("p" if kind == "A" else "n"), "vcmc_sink", "vss")
     gate_up(unit, channel_e)
     top_up(unit, channel_e)
-rail(rows_x0, rows_x1, units_y - 2.7, units_y - 0.9, "p")
+rail(rows_x0, rows_x1, units_y - 2.7, units_y - 0.9, "p", taps=sink_span)
 array_bottom = units_y - 2.7
 
 # SINK RISERS
@@ -375,9 +379,7 @@ for x, net in ((centre - 90, "sn"), (centre - 30, "sp"), (centre + 30, "sn"), (c
 # CAPACITORS OVER THE SINKS
 # Bottom plates on Metal5 to vss through stacks on the upper sink rail; top plates leave on TopMetal1
 CVCN = Device("cmim", w="58u", l="58u")
-CM_CAP = Device("cmim", w="37u", l="37u")
-CS_CAP = Device("cmim", w="55u", l="55u")
-caps = [(CVCN, "vcn"), (CVCN, "vcn"), (CS_CAP, "lags"), (CM_CAP, "lagm")]
+caps = [(CVCN, "vcn"), (CVCN, "vcn")]
 caps_width = sum(float(cap.cell.bounding_box()[1][0] - cap.cell.bounding_box()[0][0]) for cap, _ in caps) + 3.0 * (len(caps) - 1)
 x = centre - caps_width / 2 + 0.6
 plates = {}
@@ -483,24 +485,23 @@ riser("outn", centre + 150.0, channel_b, channel_f)
 
 
 # RESISTORS
-# A column right of the rows: the slow and medium filter resistors of A3, Rdm, and the sense pair.
-# Every chain ends at the bottom, over channel F. The sense pair is interdigitated ABBAABBA
-# with a shorted dummy at each end, tied to vss.
+# Beside the sinks, under the rails that cross there without taps: the slow and medium filter
+# resistors of A3 on the left, Rdm and the sense pair on the right. Every chain ends at the
+# bottom, over channel F. The sense pair is interdigitated ABBAABBA with a shorted dummy at each
+# end, tied to vss.
 res_y = array_bottom + 2.6
-column_x = rows_x1 + 3.0
+left_x, right_x = rows_x0 + 7.0, sink_span[1] + 3.0
 SLOW_CHAIN = Device("rhigh", w="0.5u", l="210u", b="0", NumberOfSegments="16")
 MID_CHAIN = Device("rhigh", w="0.5u", l="210u", b="0", NumberOfSegments="4")
 RDM_CHAIN = Device("rhigh", w="0.5u", l="84.5u", NumberOfSegments="4")
 SENSE = Device("rhigh", w="1u", l="28.6u", b="0")
 pad_y = res_y - 0.28
-x = column_x
-for chain, segments, nets in ((SLOW_CHAIN, 16, ("mid", "lags")), (MID_CHAIN, 4, ("mid", "lagm")),
-                              (RDM_CHAIN, 4, ("outp", "outn"))):
+for chain, segments, nets, x in ((SLOW_CHAIN, 16, ("mid", "lags"), left_x), (MID_CHAIN, 4, ("mid", "lagm"), left_x + 34.0),
+                                 (RDM_CHAIN, 4, ("outp", "outn"), right_x)):
     top.add(gdstk.Reference(chain.cell, (snap(x), snap(res_y))))
     drop(channel_f, nets[0], x + 0.25, pad_y, 1)
     drop(channel_f, nets[1], x + 0.25 + 2.0 * (segments - 1), pad_y, 1)
-    x += 2.0 * segments + 2.0
-sense_x = [x + 0.2 + index * 2.4 for index in range(10)]
+sense_x = [right_x + 10.2 + index * 2.4 for index in range(10)]
 sense_top = res_y + 28.6 + 0.28
 for index, kind in enumerate("DABBAABBAD"):
     top.add(gdstk.Reference(SENSE.cell, (snap(sense_x[index]), snap(res_y))))
@@ -514,14 +515,23 @@ for a, b, y in ((1, 4, sense_top), (5, 8, sense_top), (3, 6, pad_y)):
     box(METAL[2], middle[a], y - 0.2, middle[b], y + 0.2)
 for index, net in ((1, "bp"), (2, "bn"), (7, "mid"), (8, "mid")):
     drop(channel_f, net, middle[index], pad_y, 1)
-column_x1 = sense_x[-1] + 1.2 + 2.0
-rail(rows_x1 + 0.5, column_x1, array_bottom, array_bottom + 1.8, "p")
-box(METAL[1], rows_x1 - 1.0, array_bottom, rows_x1 + 1.0, array_bottom + 1.8)
 for index in (0, 9):
     vias(middle[index], sense_top, 1, 2)
     vias(middle[index], pad_y, 1, 2)
     box(METAL[2], middle[index] - 0.2, pad_y, middle[index] + 0.2, sense_top)
     box(METAL[1], middle[index] - 0.2, array_bottom + 1.0, middle[index] + 0.2, pad_y)
+
+# LAG CAPACITORS OVER THE RESISTORS
+# Each plate covers the vss rail under its column and reaches it by a stack between two drops
+CM_CAP = Device("cmim", w="37u", l="37u")
+CS_CAP = Device("cmim", w="55u", l="55u")
+lag_y = array_bottom + 0.6
+top.add(gdstk.Reference(CS_CAP.cell, (snap(left_x), snap(lag_y))))
+top.add(gdstk.Reference(CM_CAP.cell, (snap(right_x), snap(lag_y))))
+vias(left_x + 15.0, array_bottom + 0.9, 1, 5, columns=2)
+vias(right_x + 3.25, array_bottom + 0.9, 1, 5, columns=2)
+plates["lags"] = [(left_x, lag_y, 55.0)]
+plates["lagm"] = [(right_x, lag_y, 37.0)]
 
 # PLATES TO THEIR NETS
 for net in ("lags", "lagm"):
