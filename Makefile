@@ -44,7 +44,7 @@ schematic:
 
 # LAYOUT PLOT, outside CI, written from the GDS with KLayout
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py build/gds/waidrive_core.gds doc/img/core_layout.png 1000
+	$(PYTHON_EXE) layout/plot.py build/gds/waidrive_core.gds doc/img/core_layout.png 700
 
 # CROSSINGS OF THE CORNERS, outside CI, written to doc/crossings.md
 .PHONY: crossings

@@ -76,7 +76,8 @@ First review
        well below 8 MHz.
      - ``pm_cm`` at every corner, five since the fast-hot corner was added, and ``make
        crossings`` at the three crossings of the corners (``doc/crossings.md``). On the
-       extracted core: not yet run (no layout).
+       extracted core in CI (commit da621f7): 53.8 degrees at ss_cold to 63.2 at ff_hot, and
+       pm_floor at least 53.8.
    * - R8
      - The offset budget left out the per-instance length and width spread and M19, M20.
      - minor
@@ -128,8 +129,10 @@ Second review
      - The assembled core is never checked by DRC or LVS, so a short between blocks passes.
      - major
      - ``waidrive_core`` joins out_stage, both cm_buffers, cm_amp and cm_sense with the loop ends
-       as ports. It is the cell to draw, check and extract.
-     - Pending until the layout exists.
+       as ports. It is drawn by ``layout/core.py``, and every bench simulates its extraction.
+     - ``signoff run signoff/core.toml`` in CI: DRC and LVS of the drawn core, its extraction and
+       its own output-impedance row, with two planted faults that LVS must catch (an M7 unit
+       strapped to the outn side, and Rdm in parallel in the schematic).
    * - S4
      - Rectified signal current shifts the outputs with a 4 ms time constant, which a 75 us run
        never shows.
