@@ -36,10 +36,10 @@ datasheet:
 	$(PYTHON) doc/plots.py --stamp "$(RUN)"
 
 # THE MARGINS ON THE SCHEMATIC, outside CI, beside the extracted ones in the datasheet
-# signoff sim exits non-zero on a missed row and still writes its values.
+# signoff sim fails on a missed row as on a crash; it writes the values it has either way.
 .PHONY: schematic layout-png
 schematic:
-	-signoff sim signoff/waidrive.toml thd zout gm_load pm_tc pm_cm pm_buffer pm_servo \
+	signoff sim signoff/waidrive.toml thd zout gm_load pm_tc pm_cm pm_buffer pm_servo \
 	    --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic -j 4 --out build/schematic
 
 # LAYOUT PLOT, outside CI, written from the GDS with KLayout

@@ -72,7 +72,7 @@ XM14D outn vcn sn vss sg13_hv_nmos w=200u l=1u ng=4
 * Cgd of the M13 and M14 units couples the output common mode onto vcn, which the bias diode
 * holds only through its 1/gm. The sinks then follow the outputs with a phase lead, and the
 * common-mode output impedance gains 20 to 30 degrees of extra lag near 300 kHz.
-XCVCN1 vcn vss cap_cmim w=58u l=58u    ; 5 pF, meant to sit over the M11 array in the layout
+XCVCN1 vcn vss cap_cmim w=58u l=58u    ; 5 pF, drawn over the M11 array
 XCVCN2 vcn vss cap_cmim w=58u l=58u    ; 10 pF in all: 5 pF alone left the floor near 51 degrees at ff_hot
 
 * OUTPUT SINKS

@@ -193,17 +193,13 @@ def shorted(unit):
     box(METAL[3], x - 0.15, unit.lower[2], x + 0.15, y)
 
 
-risers = {}
-
-
-def riser(net, x, *channels, low=None, high=None):
-    """Metal4 at x through the net's track in each channel, or from low to high."""
-    ys = [channel.y[net] for channel in channels] + [v for v in (low, high) if v is not None]
+def riser(net, x, *channels):
+    """Metal4 at x through the net's track in each channel."""
+    ys = [channel.y[net] for channel in channels]
     box(METAL[4], x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
     for channel in channels:
         vias(x, channel.y[net], 3, 4)
         channel.reach(net, x)
-    risers.setdefault(net, []).append((x, min(ys), max(ys)))
 
 
 def rail(x0, x1, y0, y1, tap, taps=None):
@@ -250,7 +246,6 @@ rows_x0, rows_x1 = -4.0, x_of[-1] + MIRROR.width + 4.0
 vfp_vfn = Channel(mirror_y + MIRROR.finger + 4.6, ["vfp", "vfn"])
 channel_a = Channel(mirror_y - 2.9, ["ep", "en", "vcp"])
 mirror_units, cascode_units = [], []
-a_seen = b_seen = 0
 for index, (kind, x) in enumerate(zip(columns, x_of)):
     side = "p" if (kind == "A" or (kind == "Q" and index == 0)) else "n"
     if kind == "Q":
@@ -319,7 +314,6 @@ for index, kind in enumerate(ncascode_order):
     gate_up(unit, channel_b)
     top_up(unit, channel_b)
     bottom_down(unit, channel_c)
-ncascode_x1 = ncascode_x0 + len(ncascode_order) * ncascode_pitch
 rail(rows_x0, rows_x1, ncascode_y + NCASCODE.finger + 1.6, ncascode_y + NCASCODE.finger + 2.4, "p")
 rail(rows_x0, rows_x1, ncascode_y - 2.5, ncascode_y - 1.6, "p")
 
@@ -472,7 +466,6 @@ for group, x in ((a1_n, wells[0][0]), (amp_n, centre - amp_n_width / 2), (a2_n, 
         top_up(unit, channel_g)
         x += device.width + n_gap
 rail(rows_x0, rows_x1, n_y - 2.7, n_y - 0.9, "p")
-band_bottom = n_y - 2.7
 
 # BAND RISERS
 for net, x in (("a1_tail", wells[0][0] + 2.0), ("a2_tail", wells[-1][1] - 2.0)):
@@ -559,15 +552,15 @@ vss_rails = [(ncascode_y + NCASCODE.finger + 1.6, ncascode_y + NCASCODE.finger +
              (sink1_y - 2.7, sink1_y - 0.9), (sink2_y - 2.7, sink2_y - 0.9), (units_y - 2.7, units_y - 0.9), (n_y - 2.7, n_y - 0.9)]
 
 
-def strap(net, x, rails):
+def strap(x, rails):
     box(METAL[2], x - 1.0, min(r[0] for r in rails), x + 1.0, max(r[1] for r in rails))
     for low, high in rails:
         vias(x, (low + high) / 2, 1, 2, columns=3, rows=2 if high - low > 1.2 else 1)
 
 
 for x in (rows_x0 + 1.4, rows_x1 - 1.4):
-    strap("vdd", x, vdd_rails)
-    strap("vss", x, vss_rails)
+    strap(x, vdd_rails)
+    strap(x, vss_rails)
 
 # The amplifier's vdd rail is reached on Metal4, beside the vss strap
 for x in (rows_x0 + 3.9, rows_x1 - 3.9):
