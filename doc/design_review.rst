@@ -76,7 +76,7 @@ First review
        well below 8 MHz.
      - ``pm_cm`` at every corner, five since the fast-hot corner was added, and ``make
        crossings`` at the three crossings of the corners (``doc/crossings.md``). On the
-       extracted core in CI (commit da621f7): 53.8 degrees at ss_cold to 63.2 at ff_hot, and
+       extracted core in CI (commit 7fd61ec): 53.8 degrees at ss_cold to 63.2 at ff_hot, and
        pm_floor at least 53.8.
    * - R8
      - The offset budget left out the per-instance length and width spread and M19, M20.
