@@ -58,6 +58,13 @@ crossings:
 trimmode:
 	$(PYTHON) runs/trimmode.py -j $(JOBS) --command "make $@"
 
+# The corners that a stopped make trimmode on commit FROM left unfinished, run again whole; the
+# table is written from both runs' folders.
+.PHONY: trimmode-rest
+trimmode-rest:
+	@test -n "$(FROM)" || { echo "make trimmode-rest needs FROM=COMMIT, the commit of the stopped run"; exit 2; }
+	$(PYTHON) runs/trimmode.py -j $(JOBS) --from-runs $(FROM) --rest --command "make trimmode"
+
 # DEVICE STRESS AND OUTPUT HEADROOM, outside CI, written to doc/stress.md and doc/headroom.md
 # Both run on the extracted core. The table is written even when a step fails, and then says so.
 # Magic numbers the extracted devices itself, so headroom first writes its vdss saves from an

@@ -11,6 +11,7 @@ from crossings import CROSSINGS, load
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "runs/trimmode.toml"
 OUT = ROOT / "build" / "trimmode"
+REST = OUT / "rest"   # the corners that a stopped run left unfinished, run again
 RAMPS = ("2u", "10u", "1m")
 PINS = ("1", "0")
 LOADS = (("0", "10 kOhm"), ("1", "open, 10 pF"))
@@ -24,12 +25,12 @@ STEP_LIMIT_PCT = 0.3
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-def simulate(bench, corners, extra, jobs):
-    folder = OUT / bench
+def simulate(bench, corners, extra, jobs, base=OUT):
+    folder = base / bench
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(jobs),
-               "--out", str(folder), *extra]
-    OUT.mkdir(parents=True, exist_ok=True)
-    log = OUT / f"{bench}.log"
+               "--out", str(folder.relative_to(ROOT)), *extra]
+    base.mkdir(parents=True, exist_ok=True)
+    log = base / f"{bench}.log"
     with open(log, "w") as output:
         status = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT).returncode
     return " ".join(command), status, folder / "spec" / bench
@@ -102,16 +103,40 @@ def summary(count, misses, things, verb):
     return text
 
 
-def powerup_section(corners, jobs, from_runs=False):
+def unfinished(found):
+    return found is None or found == "not finished" or (isinstance(found, str) and found.startswith("no "))
+
+
+def powerup_cases():
+    return [{"ramp": ramp, "pin": pin, "open": load} for load, _ in LOADS for pin in PINS for ramp in RAMPS]
+
+
+def powerup_section(corners, jobs, from_runs=None, rest=False):
+    """The power-up table: of a whole run, of a stopped run's folders, or of those with the rest run again."""
     extra = ["--at", "ramp=" + ",".join(RAMPS), "--at", "pin=" + ",".join(PINS),
              "--at", "open=" + ",".join(load for load, _ in LOADS)]
+    source = {}
     if from_runs:
-        command, status = "signoff sim runs/trimmode.toml powerup " + " ".join(extra), "none, stopped"
-        runs = OUT / "powerup" / "spec" / "powerup"
+        command = "signoff sim runs/trimmode.toml powerup " + " ".join(extra)
+        figures, problems = folder_figures(OUT / "powerup" / "spec" / "powerup", stopped=True)
+        source = {corner: from_runs for corner in corners}
+        ran = f"`{command}` on commit {from_runs}, stopped before its end"
+        redo = [corner for corner in corners
+                if any(unfinished(find(figures, problems, corner, case)) for case in powerup_cases())]
+        if rest and redo:
+            command, status, runs = simulate("powerup", redo, extra, jobs, REST)
+            new_figures, new_problems = folder_figures(runs)
+            figures = {key: value for key, value in figures.items() if key[0] not in redo} | new_figures
+            problems = {key: value for key, value in problems.items() if key[0] not in redo} | new_problems
+            revision = report.revision()
+            source.update({corner: revision for corner in redo})
+            ran += (f"; the corners it left unfinished ({', '.join(redo)}) whole again by `{command}` "
+                    f"on commit {revision} (exit {status})")
     else:
         command, status, runs = simulate("powerup", corners, extra, jobs)
-    figures, problems = folder_figures(runs, from_runs)
-    header = ["Corner", "Load", "Pin"] + [f"{ramp}s ramp" for ramp in RAMPS]
+        figures, problems = folder_figures(runs)
+        ran = f"`{command}` (exit {status})"
+    header = ["Corner", "Load", "Pin"] + [f"{ramp}s ramp" for ramp in RAMPS] + (["Commit"] if source else [])
     rows, misses, count = [], [], 0
     for corner in corners:
         for load, load_name in LOADS:
@@ -132,11 +157,12 @@ def powerup_section(corners, jobs, from_runs=False):
                     else:
                         cells.append("failed: " + (found if isinstance(found, str) else "no figures"))
                         misses.append(f"{corner}, {load_name}, pin {pin}, {ramp}s ramp (failed)")
-                rows.append([corner, load_name, "high" if pin == "1" else "low", *cells])
+                rows.append([corner, load_name, "high" if pin == "1" else "low", *cells]
+                            + ([source[corner]] if source else []))
     lines = [
         "## Power-up",
         "",
-        f"`{command}` (exit {status}), with benches/powerup.sp. Each cell gives the largest distance of the "
+        f"{ran}, with benches/powerup.sp. Each cell gives the largest distance of the "
         "output common mode from vcm and its peak-to-peak, in mV, over 100 to 150 us after the end of the ramp. "
         f"A power-up has settled where they are at most {CM_LIMIT_MV} mV and {PP_LIMIT_MV} mV. The input is "
         "shorted at 1.2 V through 1 kOhm a side and the codes are 0.",
@@ -165,12 +191,30 @@ def sample_figures(folder, stopped=False):
     return figures or report.log_tail_text(text)
 
 
-def fall_section(jobs, from_runs=False):
+def fall_section(jobs, from_runs=None, rest=False):
+    """The pin-fall table: of a whole run, of a stopped run's folders, or of those with the rest run again."""
+    extra = ["--samples", str(SAMPLES)]
+    folders = {corner: OUT / "pinfall" / "spec" / "pinfall" for corner in FALL_CORNERS}
+    stopped = {corner: bool(from_runs) for corner in FALL_CORNERS}
+    source = {}
     if from_runs:
-        command, status = f"signoff sim runs/trimmode.toml pinfall --samples {SAMPLES}", "none, stopped"
-        runs = OUT / "pinfall" / "spec" / "pinfall"
+        command = f"signoff sim runs/trimmode.toml pinfall {' '.join(extra)}"
+        source = {corner: from_runs for corner in FALL_CORNERS}
+        ran = f"`{command}` on commit {from_runs}, stopped before its end"
+        redo = [corner for corner in FALL_CORNERS
+                if any(unfinished(sample_figures(folders[corner] / f"{corner}_sample_{sample}", True))
+                       for sample in range(1, SAMPLES + 1))]
+        if rest and redo:
+            command, status, runs = simulate("pinfall", redo, extra, jobs, REST)
+            revision = report.revision()
+            for corner in redo:
+                folders[corner], stopped[corner], source[corner] = runs, False, revision
+            ran += (f"; the corners it left unfinished ({', '.join(redo)}) whole again by `{command}` "
+                    f"on commit {revision} (exit {status})")
     else:
-        command, status, runs = simulate("pinfall", FALL_CORNERS, ["--samples", str(SAMPLES)], jobs)
+        command, status, runs = simulate("pinfall", FALL_CORNERS, extra, jobs)
+        folders = {corner: runs for corner in FALL_CORNERS}
+        ran = f"`{command}` (exit {status})"
     names = ("follower_offset_mv", "offset_ua", "step_coarse8_error_pct", "step_fine1_error_pct",
              "pinfall_settle_us", "pinfall_move_uv", "pin_shift_na", "residual_na")
     header = ["Corner", "Sample", "Follower offset difference (mV)", "Offset (uA)", "Eight coarse units at 8 us (%)",
@@ -179,18 +223,19 @@ def fall_section(jobs, from_runs=False):
     rows, misses, settle = [], [], []
     for corner in FALL_CORNERS:
         for sample in range(1, SAMPLES + 1):
-            value = sample_figures(runs / f"{corner}_sample_{sample}", from_runs)
-            if value == "not finished" or (from_runs and isinstance(value, str) and value.startswith("no ")):
+            value = sample_figures(folders[corner] / f"{corner}_sample_{sample}", stopped[corner])
+            commit = [source[corner]] if source else []
+            if stopped[corner] and unfinished(value):
                 rows.append([corner, sample, "not finished" if value == "not finished" else "not run"]
-                            + [""] * (len(names) - 1))
+                            + [""] * (len(names) - 1) + commit)
                 misses.append(f"{corner} sample {sample} not finished")
                 continue
             if isinstance(value, str) or not all(name in value for name in names):
                 reason = value if isinstance(value, str) else "missing figures"
-                rows.append([corner, sample, f"failed: {reason}"] + [""] * (len(names) - 1))
+                rows.append([corner, sample, f"failed: {reason}"] + [""] * (len(names) - 1) + commit)
                 misses.append(f"{corner} sample {sample} failed")
                 continue
-            rows.append([corner, sample, *(f"{value[name]:.3g}" for name in names)])
+            rows.append([corner, sample, *(f"{value[name]:.3g}" for name in names), *commit])
             settle.append(value["pinfall_settle_us"])
             checks = [(value["step_coarse8_error_pct"] <= STEP_LIMIT_PCT, "eight coarse units"),
                       (value["step_fine1_error_pct"] <= STEP_LIMIT_PCT, "one fine unit"),
@@ -201,7 +246,7 @@ def fall_section(jobs, from_runs=False):
     lines = [
         "## Trim pin fall",
         "",
-        f"`{command}` (exit {status}), with runs/pinfall.py on samples 1 to {SAMPLES} of each corner. In the trim "
+        f"{ran}, with runs/pinfall.py on samples 1 to {SAMPLES} of each corner. In the trim "
         "fixture with the pin high, each sample first takes a step of eight coarse units and one of one fine unit "
         "from code 0, each read at 8 us against its value 200 us after the step, as a percentage of the step. "
         "The trim procedure then finds the sample's code, and the pin falls at that code. The settle time is "
@@ -229,14 +274,25 @@ def main():
     parser.add_argument("--from-runs", metavar="COMMIT",
                         help="write the table from the run folders in build/trimmode of a run started on COMMIT and "
                         "stopped before its end, without simulating")
+    parser.add_argument("--rest", action="store_true",
+                        help="with --from-runs: run again, whole, each corner that the stopped run left unfinished, "
+                        "into build/trimmode/rest, and write the table from both")
     options = parser.parse_args()
+    if options.rest and not options.from_runs:
+        parser.error("--rest goes with --from-runs COMMIT")
 
     corners = [corner["name"] for corner in load(CONFIG)["corner"]]
     missing = [name for name in CROSSINGS if name not in corners]
     if missing:
         sys.exit(f"trimmode: {CONFIG} lacks the crossings {', '.join(missing)}")
     stamp = report.stamp("runs/trimmode.py", options.command)
-    if options.from_runs:
+    if options.from_runs and options.rest:
+        stamp = (f"Generated by runs/trimmode.py --from-runs {options.from_runs} --rest on commit {report.revision()}: "
+                 f"the run folders of `{options.command}` on commit {options.from_runs}, which was stopped before its "
+                 "end, and the corners that it left unfinished run again whole, as each section says. The Commit "
+                 "column names the run of each row. It is written again on every run, so edit the script and not "
+                 "this file.")
+    elif options.from_runs:
         stamp = (f"Generated by runs/trimmode.py --from-runs from the run folders of `{options.command}` on commit "
                  f"{options.from_runs}, which was stopped before its end, so runs that had not finished are marked so. "
                  "It is written again on every run, so edit the script and not this file.")
@@ -246,8 +302,8 @@ def main():
              f"trimmed code, at the five corners and the {len(CROSSINGS)} crossings of the crossings run.", ""]
     # the two sections run side by side, each with its own jobs
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        powerup_run = pool.submit(powerup_section, corners, options.jobs, bool(options.from_runs))
-        fall_run = pool.submit(fall_section, options.jobs, bool(options.from_runs))
+        powerup_run = pool.submit(powerup_section, corners, options.jobs, options.from_runs, options.rest)
+        fall_run = pool.submit(fall_section, options.jobs, options.from_runs, options.rest)
         powerup, powerup_misses = powerup_run.result()
         fall, fall_misses = fall_run.result()
     lines += powerup + fall

@@ -142,3 +142,77 @@ def test_pinfall_folder_with_an_empty_log_is_not_finished(tmp_path):
     (tmp_path / "command.log").write_text("")
     assert trimmode.sample_figures(tmp_path, stopped=True) == "not finished"
     assert trimmode.sample_figures(tmp_path) == "empty log"
+
+
+# THE REST OF A STOPPED RUN
+
+def test_rest_runs_again_only_the_corners_left_unfinished(tmp_path, monkeypatch):
+    out = tmp_path / "trimmode"
+    stopped = out / "powerup" / "spec" / "powerup"
+    for case in trimmode.powerup_cases():
+        name = f"open_{case['open']}.0_pin_{case['pin']}.0_ramp_{case['ramp']}"
+        powerup_folder(stopped, "tt_" + name, "powerup_cm_mv = 1.0\npowerup_pp_mv = 0.1\n")
+        if case["ramp"] != "1m":
+            powerup_folder(stopped, "ss_cold_" + name, "powerup_cm_mv = 2.0\npowerup_pp_mv = 0.2\n")
+    calls = []
+
+    def simulate(bench, corners, extra, jobs, base):
+        calls.append(corners)
+        runs = base / bench / "spec" / bench
+        for case in trimmode.powerup_cases():
+            name = f"open_{case['open']}.0_pin_{case['pin']}.0_ramp_{case['ramp']}"
+            powerup_folder(runs, "ss_cold_" + name, "powerup_cm_mv = 3.0\npowerup_pp_mv = 0.3\n")
+        return "signoff sim rest", 0, runs
+
+    monkeypatch.setattr(trimmode, "OUT", out)
+    monkeypatch.setattr(trimmode, "REST", out / "rest")
+    monkeypatch.setattr(trimmode, "simulate", simulate)
+    monkeypatch.setattr(trimmode.report, "revision", lambda: "new")
+    lines, misses = trimmode.powerup_section(["tt", "ss_cold"], 1, "old", rest=True)
+    assert calls == [["ss_cold"]]
+    assert misses == []
+    rows = [line for line in lines if line.startswith("| ss_cold") or line.startswith("| tt")]
+    assert all(row.endswith("| new |") for row in rows if row.startswith("| ss_cold"))
+    assert all(row.endswith("| old |") for row in rows if row.startswith("| tt"))
+    assert any("3 / 0.3" in row for row in rows)
+    assert not any("2 / 0.2" in row for row in rows)
+
+
+def test_without_rest_the_unfinished_corner_stays_unfinished(tmp_path, monkeypatch):
+    out = tmp_path / "trimmode"
+    stopped = out / "powerup" / "spec" / "powerup"
+    powerup_folder(stopped, "tt_open_0.0_pin_1.0_ramp_10u", "powerup_cm_mv = 1.0\npowerup_pp_mv = 0.1\n")
+    monkeypatch.setattr(trimmode, "OUT", out)
+    monkeypatch.setattr(trimmode, "simulate", lambda *arguments: pytest.fail("simulated without --rest"))
+    lines, misses = trimmode.powerup_section(["tt"], 1, "old")
+    assert len(misses) == 11 and all(miss.endswith("(not finished)") for miss in misses)
+
+
+def test_rest_of_the_pin_falls_reads_the_new_folders(tmp_path, monkeypatch):
+    out = tmp_path / "trimmode"
+    old = out / "pinfall" / "spec" / "pinfall"
+    good = (CASES / "trimmode_pinfall_ok.log").read_text()
+    for corner in trimmode.FALL_CORNERS:
+        for sample in range(1, trimmode.SAMPLES + 1):
+            folder = old / f"{corner}_sample_{sample}"
+            folder.mkdir(parents=True)
+            done = corner != "ff_hot" and not (corner == "ff_cold" and sample == 4)
+            (folder / "command.log").write_text(good if done else "")
+
+    def simulate(bench, corners, extra, jobs, base):
+        assert corners == ["ff_cold", "ff_hot"]
+        runs = base / bench / "spec" / bench
+        for corner in corners:
+            for sample in range(1, trimmode.SAMPLES + 1):
+                folder = runs / f"{corner}_sample_{sample}"
+                folder.mkdir(parents=True)
+                (folder / "command.log").write_text(good if sample != 2 else "")
+        return "signoff sim rest", 0, runs
+
+    monkeypatch.setattr(trimmode, "OUT", out)
+    monkeypatch.setattr(trimmode, "REST", out / "rest")
+    monkeypatch.setattr(trimmode, "simulate", simulate)
+    monkeypatch.setattr(trimmode.report, "revision", lambda: "new")
+    lines, misses = trimmode.fall_section(1, "old", rest=True)
+    # in the whole rest run an empty log is a failure, not an unfinished run
+    assert misses == ["ff_cold sample 2 failed", "ff_hot sample 2 failed"]
