@@ -65,6 +65,12 @@ trimmode-rest:
 	@test -n "$(FROM)" || { echo "make trimmode-rest needs FROM=COMMIT, the commit of the stopped run"; exit 2; }
 	$(PYTHON) runs/trimmode.py -j $(JOBS) --from-runs $(FROM) --rest --command "make trimmode"
 
+# The same table again from both runs' folders, the rest having run on commit RAN, without simulating
+.PHONY: trimmode-table
+trimmode-table:
+	@test -n "$(FROM)" -a -n "$(RAN)" || { echo "make trimmode-table needs FROM=COMMIT and RAN=COMMIT"; exit 2; }
+	$(PYTHON) runs/trimmode.py -j $(JOBS) --from-runs $(FROM) --rest-ran $(RAN) --command "make trimmode"
+
 # DEVICE STRESS AND OUTPUT HEADROOM, outside CI, written to doc/stress.md and doc/headroom.md
 # Both run on the extracted core. The table is written even when a step fails, and then says so.
 # Magic numbers the extracted devices itself, so headroom first writes its vdss saves from an

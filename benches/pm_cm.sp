@@ -1,4 +1,4 @@
-waidrive pm_cm: loop gain of the common-mode loop, Tian probe at vcmc, four loads and the trim fixture
+waidrive pm_cm: loop gain of the common-mode loop, Tian probe at vcmc, four loads
 
 .include circuit/waidrive.spice
 .include benches/code_zero.inc
@@ -80,28 +80,10 @@ RLN4 ln4 0 1350
 VPROBE4 cm_drv4 cm_load4 dc 0 ac 0
 IPROBE4 0 cm_load4 dc 0 ac 0
 
-* TRIM
-* the production trim fixture: input shorted, 10 kOhm across the outputs, codes 0, trim pin high
-IBIAS5 vdd ibias5 10u
-RBIAS5 vdd ibias5 20meg
-RVCM5 vcmsrc vcm5 1k
-RSP5 sin vinp5 1k
-RSN5 sin vinn5 1k
-XDUT5 vinp5 vinn5 outp5 outn5 vcm5 ibias5
-+ dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0
-+ dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 trim5
-+ vf5 vf5 cm_drv5 cm_load5 a1_5 a1_5 outp5 outn5 sf5 sf5 vdd 0 waidrive_loops
-RTEST5 outp5 outn5 10k
-VTRIM5 trims5 0 {vdd}
-RTRIM5 trims5 trim5 1k
-VPROBE5 cm_drv5 cm_load5 dc 0 ac 0
-IPROBE5 0 cm_load5 dc 0 ac 0
-
 * OPERATING-POINT GUESS
 * the outputs start at vcm, so that the solver does not settle on the unstable state with the
 * common-mode loop at its end
 .nodeset v(outp1)=1.32 v(outn1)=1.32 v(outp2)=1.32 v(outn2)=1.32 v(outp3)=1.32 v(outn3)=1.32 v(outp4)=1.32 v(outn4)=1.32
-+ v(outp5)=1.32 v(outn5)=1.32
 
 .control
 set num_threads=1
@@ -109,23 +91,19 @@ alter VPROBE1 acmag=1
 alter VPROBE2 acmag=1
 alter VPROBE3 acmag=1
 alter VPROBE4 acmag=1
-alter VPROBE5 acmag=1
 alter IPROBE1 acmag=0
 alter IPROBE2 acmag=0
 alter IPROBE3 acmag=0
 alter IPROBE4 acmag=0
-alter IPROBE5 acmag=0
 ac dec 10 100 1g
 alter VPROBE1 acmag=0
 alter VPROBE2 acmag=0
 alter VPROBE3 acmag=0
 alter VPROBE4 acmag=0
-alter VPROBE5 acmag=0
 alter IPROBE1 acmag=1
 alter IPROBE2 acmag=1
 alter IPROBE3 acmag=1
 alter IPROBE4 acmag=1
-alter IPROBE5 acmag=1
 ac dec 10 100 1g
 let v_vinj_float500 = ac1.v(cm_load1)
 let i_vinj_float500 = ac1.i(VPROBE1)
@@ -147,10 +125,5 @@ let i_vinj_ground2k7 = ac1.i(VPROBE4)
 let v_iinj_ground2k7 = ac2.v(cm_load4)
 let i_iinj_ground2k7 = ac2.i(VPROBE4)
 wrdata pm_cm_ground2k7.txt v_vinj_ground2k7 i_vinj_ground2k7 v_iinj_ground2k7 i_iinj_ground2k7
-let v_vinj_trim = ac1.v(cm_load5)
-let i_vinj_trim = ac1.i(VPROBE5)
-let v_iinj_trim = ac2.v(cm_load5)
-let i_iinj_trim = ac2.i(VPROBE5)
-wrdata pm_cm_trim.txt v_vinj_trim i_vinj_trim v_iinj_trim i_iinj_trim
 .endc
 .end

@@ -29,12 +29,10 @@ CON outn 0 10p
 .control
 set num_threads=1
 save v(outp) v(outn)
-op
-let vop_p = v(outp)
-let vop_n = v(outn)
+* the transient's first point is the operating point, so no op of its own
 tran 20n 200u 0 20n
-let deviation_p = v(outp) - op1.vop_p
-let deviation_n = v(outn) - op1.vop_n
+let deviation_p = v(outp) - v(outp)[0]
+let deviation_n = v(outn) - v(outn)[0]
 wrdata recovery.txt deviation_p deviation_n
 .endc
 .end

@@ -33,7 +33,8 @@ First review
        residual gives 0.1 V a side and the outputs leave the window at ss_cold.
      - major
      - Rdm, 1 MOhm of rhigh across the outputs in out_stage.
-     - ``zout`` prints ``zout_1hz_kohm`` and, since the dc servo, ``servo_gdc_us``. ``make
+     - ``servo`` prints ``zout_1hz_kohm`` and ``servo_gdc_us`` (in ``zout`` until the benches were
+       split to shorten CI). ``make
        mismatch`` records THD, gm_load and the output levels a side on the 16 trimmed samples at
        ss_hot and ss_cold (``doc/mismatch.md``).
    * - R3
@@ -219,7 +220,8 @@ Review of the dc servo
    * - V4
      - A servo of the wrong sign passes every row, since its runaway grows over 0.3 to 0.6 ms.
      - major
-     - The signed dc conductance, Re(1/Z) at 1 Hz, is a figure of the zout bench.
+     - The signed dc conductance, Re(1/Z) at 1 Hz, is a figure of the servo bench (of zout before
+       the benches were split to shorten CI).
      - The project row ``servo_gdc`` (15 to 30 uS) at every corner, and the planted fault
        ``tests/faults/servo_uncrossed.patch``, which must fail it.
    * - V5
@@ -227,7 +229,7 @@ Review of the dc servo
        that is almost all imaginary.
      - minor
      - The target is the real part of the servo's own admittance at 80 kHz.
-     - The zout bench prints ``servo_re80_us`` against a copy whose servo is held at ac, and the
+     - The servo bench prints ``servo_re80_us`` against a copy whose servo is held at ac, and the
        project row ``servo_re80`` holds it at 0.1 uS. ``gm_load`` and ``zout`` at every corner.
 
 Review of the drawn core
@@ -261,8 +263,8 @@ mend P1 by reading and hand calculation.
        at vcm while the pin is high steps the servo when they reconnect, a resistor in series
        with the bypass holds only between 150 and 190 kOhm, and stronger A1 and A2 run out of
        headroom, so none of these was taken.
-     - ``pm_cm`` has a fifth copy in the trim fixture with the pin high, held by the project
-       rows ``pm_cm_trim`` and ``pm_floor_trim`` (45 degrees), and ``pm_buffer`` a copy of A1
+     - ``pm_cm_trim`` (first a fifth copy in ``pm_cm``) is the trim fixture with the pin high,
+       held by the project rows ``pm_cm_trim`` and ``pm_floor_trim`` (45 degrees), and ``pm_buffer`` a copy of A1
        there (``pm_buffer_trim``). ``pm_follower`` measures the new followers' own loop in use
        and with the pin high (``pm_follower``). ``powerup`` powers the trim fixture up with the
        pin high after a 10 us ramp (``powerup_cm``, ``powerup_pp``). The planted fault

@@ -403,3 +403,38 @@ Trim mode
 - In the crossings run of 3ff9dac, pm_servo at ff_cold_wcs timed out on the script's 1800 s
   wall-clock limit after 10 CPU s, because its simulator was held at low priority behind a CI run
   on the same cores. Run alone, it met its three rows.
+
+CI over 30 minutes with the trim-mode benches
+---------------------------------------------
+
+The CI run of the submission at 26583a8 took 2001 s, against the 30 minutes allowed. A
+fresh-clone run of the same commit on this machine, alone but for its last 7 minutes, took 2635 s: 2154 s of benches, 422 s of planted faults and the rest for the tests,
+the layout and core.toml. Its benches used about 17,000 CPU s, 8220 of them in the 80 trim
+samples.
+
+Cause: every ac analysis in ngspice solves its own operating point, by gmin stepping from the
+initial guess (the option noopiter), about 12 s a macro at tt on the extracted core. zout ran an
+op and three single-point ac analyses on four macros, 16 macro operating points a corner for
+four figures. And signoff reruns a fault's bench at every corner, one fault after the other:
+servo_uncrossed reran all of zout (219 s at the slowest corner) and servo_filter_on_followers all
+five copies of pm_cm (220 s).
+
+Fix:
+
+- zout keeps the output impedance on one macro. The servo's conductance at 1 Hz and its real part
+  at 80 kHz against the held copy are a bench of their own, servo, with one sweep (1 Hz, 40 kHz,
+  80 kHz: ngspice-45 gives a single point for ``ac lin 2``), and the servo's range another,
+  servo_range, with one op on its two copies. At tt the three took 9, 24 and 21 s against 180 s,
+  with the same figures to five digits.
+- The trim-fixture copy of pm_cm is a bench of its own, pm_cm_trim (one macro, about 20 s at tt),
+  which the planted fault now reruns in place of pm_cm's five copies; servo_uncrossed reruns
+  servo.
+- The recovery bench reads the operating point from the first point of its transient in place of
+  a separate op.
+
+Tried and not kept: a 1 us in place of 100 ns largest step for the two 200 us drift transients of
+each trim sample at tt (about 110 s of its 155 s); ngspice stopped at once with "timestep too
+small" at node ibias. KLU was not tried again, since it had landed on the wrong state before (see
+"Extracted core too slow for CI"); a run here of every bench at tt with it fell back to a
+transient operating point in pm_buffer, pm_follower, pm_tc and gm_load, and moved pm_buffer's
+margin from 68.7 to 132.7 degrees.

@@ -18,12 +18,15 @@ BLOCKS = {
     "pm_cm": ("cm_amp", "cm_sense"),
     "function": ("bias",),
     "zout": ("out_stage",),
+    "servo": ("dc_servo conductance",),
+    "servo_range": ("dc_servo range",),
     "pm_tc": ("tc_stage",),
     "pm_buffer": ("cm_buffer",),
     "trim": ("trim_dac",),
     "pm_servo": ("dc_servo",),
     "pm_follower": ("dc_servo followers",),
     "powerup": ("trim mode",),
+    "pm_cm_trim": ("trim mode",),
 }
 SAMPLED = "trim"
 SAMPLES = 2

@@ -33,7 +33,22 @@ def simulate(bench, corners, extra, jobs, base=OUT):
     log = base / f"{bench}.log"
     with open(log, "w") as output:
         status = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT).returncode
+    (base / f"{bench}.status").write_text(f"{status}\n")
     return " ".join(command), status, folder / "spec" / bench
+
+
+def rest_run(bench, corners, extra, jobs, rest):
+    """The rest of a stopped run: run now (rest is True), or the folders of one already run on the commit rest."""
+    if rest is True:
+        command, status, runs = simulate(bench, corners, extra, jobs, REST)
+        return command, f"exit {status}", runs, report.revision()
+    out = REST / bench
+    out = out.relative_to(ROOT) if out.is_relative_to(ROOT) else out
+    command = " ".join(["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(jobs),
+                        "--out", str(out), *extra])
+    status = REST / f"{bench}.status"
+    status = f"exit {status.read_text().strip()}" if status.is_file() else "its exit status was not kept"
+    return command, status, REST / bench / "spec" / bench, rest
 
 
 def find(figures, problems, corner, wanted):
@@ -124,14 +139,13 @@ def powerup_section(corners, jobs, from_runs=None, rest=False):
         redo = [corner for corner in corners
                 if any(unfinished(find(figures, problems, corner, case)) for case in powerup_cases())]
         if rest and redo:
-            command, status, runs = simulate("powerup", redo, extra, jobs, REST)
+            command, status, runs, revision = rest_run("powerup", redo, extra, jobs, rest)
             new_figures, new_problems = folder_figures(runs)
             figures = {key: value for key, value in figures.items() if key[0] not in redo} | new_figures
             problems = {key: value for key, value in problems.items() if key[0] not in redo} | new_problems
-            revision = report.revision()
             source.update({corner: revision for corner in redo})
             ran += (f"; the corners it left unfinished ({', '.join(redo)}) whole again by `{command}` "
-                    f"on commit {revision} (exit {status})")
+                    f"on commit {revision} ({status})")
     else:
         command, status, runs = simulate("powerup", corners, extra, jobs)
         figures, problems = folder_figures(runs)
@@ -205,12 +219,11 @@ def fall_section(jobs, from_runs=None, rest=False):
                 if any(unfinished(sample_figures(folders[corner] / f"{corner}_sample_{sample}", True))
                        for sample in range(1, SAMPLES + 1))]
         if rest and redo:
-            command, status, runs = simulate("pinfall", redo, extra, jobs, REST)
-            revision = report.revision()
+            command, status, runs, revision = rest_run("pinfall", redo, extra, jobs, rest)
             for corner in redo:
                 folders[corner], stopped[corner], source[corner] = runs, False, revision
             ran += (f"; the corners it left unfinished ({', '.join(redo)}) whole again by `{command}` "
-                    f"on commit {revision} (exit {status})")
+                    f"on commit {revision} ({status})")
     else:
         command, status, runs = simulate("pinfall", FALL_CORNERS, extra, jobs)
         folders = {corner: runs for corner in FALL_CORNERS}
@@ -219,7 +232,7 @@ def fall_section(jobs, from_runs=None, rest=False):
              "pinfall_settle_us", "pinfall_move_uv", "pin_shift_na", "residual_na")
     header = ["Corner", "Sample", "Follower offset difference (mV)", "Offset (uA)", "Eight coarse units at 8 us (%)",
               "One fine unit at 8 us (%)", "Settle after the fall (us)", "Move 8 us to 1 ms (uV)",
-              "Pin low against high (nA)", "Residual (nA)"]
+              "Pin low against high (nA)", "Residual (nA)"] + (["Commit"] if source else [])
     rows, misses, settle = [], [], []
     for corner in FALL_CORNERS:
         for sample in range(1, SAMPLES + 1):
@@ -277,17 +290,22 @@ def main():
     parser.add_argument("--rest", action="store_true",
                         help="with --from-runs: run again, whole, each corner that the stopped run left unfinished, "
                         "into build/trimmode/rest, and write the table from both")
+    parser.add_argument("--rest-ran", metavar="COMMIT",
+                        help="with --from-runs: write the table from the stopped run's folders and those of a "
+                        "--rest run already made on COMMIT in build/trimmode/rest, without simulating")
     options = parser.parse_args()
-    if options.rest and not options.from_runs:
-        parser.error("--rest goes with --from-runs COMMIT")
+    if (options.rest or options.rest_ran) and not options.from_runs:
+        parser.error("--rest and --rest-ran go with --from-runs COMMIT")
+    rest = options.rest_ran or options.rest
 
     corners = [corner["name"] for corner in load(CONFIG)["corner"]]
     missing = [name for name in CROSSINGS if name not in corners]
     if missing:
         sys.exit(f"trimmode: {CONFIG} lacks the crossings {', '.join(missing)}")
     stamp = report.stamp("runs/trimmode.py", options.command)
-    if options.from_runs and options.rest:
-        stamp = (f"Generated by runs/trimmode.py --from-runs {options.from_runs} --rest on commit {report.revision()}: "
+    if options.from_runs and rest:
+        how = f"--rest-ran {options.rest_ran}" if options.rest_ran else "--rest"
+        stamp = (f"Generated by runs/trimmode.py --from-runs {options.from_runs} {how} on commit {report.revision()}: "
                  f"the run folders of `{options.command}` on commit {options.from_runs}, which was stopped before its "
                  "end, and the corners that it left unfinished run again whole, as each section says. The Commit "
                  "column names the run of each row. It is written again on every run, so edit the script and not "
@@ -302,8 +320,8 @@ def main():
              f"trimmed code, at the five corners and the {len(CROSSINGS)} crossings of the crossings run.", ""]
     # the two sections run side by side, each with its own jobs
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        powerup_run = pool.submit(powerup_section, corners, options.jobs, options.from_runs, options.rest)
-        fall_run = pool.submit(fall_section, options.jobs, options.from_runs, options.rest)
+        powerup_run = pool.submit(powerup_section, corners, options.jobs, options.from_runs, rest)
+        fall_run = pool.submit(fall_section, options.jobs, options.from_runs, rest)
         powerup, powerup_misses = powerup_run.result()
         fall, fall_misses = fall_run.result()
     lines += powerup + fall

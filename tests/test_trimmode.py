@@ -216,3 +216,39 @@ def test_rest_of_the_pin_falls_reads_the_new_folders(tmp_path, monkeypatch):
     lines, misses = trimmode.fall_section(1, "old", rest=True)
     # in the whole rest run an empty log is a failure, not an unfinished run
     assert misses == ["ff_cold sample 2 failed", "ff_hot sample 2 failed"]
+
+
+def test_a_rest_already_run_is_read_without_simulating(tmp_path, monkeypatch):
+    out = tmp_path / "trimmode"
+    stopped = out / "powerup" / "spec" / "powerup"
+    rest = out / "rest" / "powerup" / "spec" / "powerup"
+    for case in trimmode.powerup_cases():
+        name = f"open_{case['open']}.0_pin_{case['pin']}.0_ramp_{case['ramp']}"
+        powerup_folder(stopped, "tt_" + name, "powerup_cm_mv = 1.0\npowerup_pp_mv = 0.1\n")
+        powerup_folder(rest, "ss_cold_" + name, "powerup_cm_mv = 3.0\npowerup_pp_mv = 0.3\n")
+    monkeypatch.setattr(trimmode, "OUT", out)
+    monkeypatch.setattr(trimmode, "REST", out / "rest")
+    monkeypatch.setattr(trimmode, "simulate", lambda *arguments: pytest.fail("simulated a rest already run"))
+    lines, misses = trimmode.powerup_section(["tt", "ss_cold"], 3, "old", rest="ran")
+    assert misses == []
+    text = "\n".join(lines)
+    assert "on commit ran (its exit status was not kept)" in text
+    assert all(line.endswith("| ran |") for line in lines if line.startswith("| ss_cold"))
+    (out / "rest" / "powerup.status").write_text("0\n")
+    lines, _ = trimmode.powerup_section(["tt", "ss_cold"], 3, "old", rest="ran")
+    assert "on commit ran (exit 0)" in "\n".join(lines)
+
+
+def test_the_pin_fall_table_has_a_commit_column_where_rows_have_one(tmp_path, monkeypatch):
+    out = tmp_path / "trimmode"
+    good = (CASES / "trimmode_pinfall_ok.log").read_text()
+    for corner in trimmode.FALL_CORNERS:
+        for sample in range(1, trimmode.SAMPLES + 1):
+            folder = out / "pinfall" / "spec" / "pinfall" / f"{corner}_sample_{sample}"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(good)
+    monkeypatch.setattr(trimmode, "OUT", out)
+    lines, misses = trimmode.fall_section(1, "old")
+    table = [line for line in lines if line.startswith("|")]
+    assert len({line.count("|") for line in table}) == 1
+    assert table[0].endswith("| Commit |")

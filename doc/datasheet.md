@@ -202,14 +202,14 @@ current from xn and the other from xp, and the K mirror multiplies it by 11 at t
 
 | Figure | Target | CI run of 04ce0b8, five corners | Where it is measured |
 |---|---|---|---|
-| Dc conductance at the outputs, with Rdm | 15 to 30 uS | 16.9 to 25.8 uS | `zout`, `servo_gdc_us`, row servo_gdc |
-| Real part of the servo admittance at 80 kHz | at most 0.1 uS | 0.044 to 0.083 uS | `zout`, `servo_re80_us`, row servo_re80 |
+| Dc conductance at the outputs, with Rdm | 15 to 30 uS | 16.9 to 25.8 uS | `servo`, `servo_gdc_us`, row servo_gdc |
+| Real part of the servo admittance at 80 kHz | at most 0.1 uS | 0.044 to 0.083 uS | `servo`, `servo_re80_us`, row servo_re80 |
 | Phase margin, 500 Ohm and 2.7 kOhm behind 10 nF | at least 60 deg | 65.1 deg at worst | `pm_servo`, rows pm_servo_500 and pm_servo_2k7 |
 | Phase margin, open outputs with 10 pF each | at least 45 deg | 65.1 deg at worst over all loads | `pm_servo`, row pm_servo |
 | Loop gain on the 10 kOhm trim load, pin high | 0.15 to 0.3 | 0.149 to 0.215 in the CI run of 7fd61ec, not tabulated again | `pm_servo`, `gain_trim10k` |
 | Output noise of the servo at 100 kHz | under 3 pA/rtHz | 1.75 to 2.37 pA/rtHz | `noise`, `servo_noise_pa`, row servo_noise |
 | Leakage drop across a filter resistor, pin low | small against 0.45 mV (10 nA in the load) | 25 uV at most (ss_hot) | `noise`, `filter_drop_uv` |
-| Range at the outputs | at least +/- 3 uA | +/- 5.56 to 5.66 uA | `zout`, `servo_range_ua`, row servo_range |
+| Range at the outputs | at least +/- 3 uA | +/- 5.56 to 5.66 uA | `servo_range`, `servo_range_ua`, row servo_range |
 
 The trim-load gain at ss_cold is 0.149, just under the 0.15 that the plan gives as its lower
 end. The trim does not depend on it, because the offset is taken in DAC steps.
