@@ -298,7 +298,7 @@ mend P1 by reading and hand calculation.
        pin high to its end (13.5 mV p-p of common mode 100 to 150 us after the ramp, the slow
        start mended since). With reltol 1e-5 and 10 ns steps the same deck had not finished after
        30 minutes, run at low priority. On the present circuit every 2 us power-up of
-       ``make trimmode`` that ran finished, pin high and low.
+       ``make trimmode`` finished, at the five corners and the four crossings, pin high and low.
      - The 2 us power-ups of ``make trimmode`` at every corner and crossing.
 
 Review of the trim mode with the servo's own followers

@@ -268,26 +268,28 @@ The results table above gives their values. The planted fault that hangs the fil
 again (`tests/faults/servo_filter_on_followers.patch`) must fail pm_floor_trim, and in CI it
 does.
 
-For the tester (doc/trimmode.md, from `make trimmode` on commit 61eafc9, stopped before its end):
+For the tester (doc/trimmode.md: `make trimmode` on commit 61eafc9, stopped before its end, and
+the corners that it left unfinished run again whole on commit 1e4af17 by `make trimmode-rest`;
+both commits hold the circuit of this version):
 - Power the fixture up, with the pin high or low, and take the first reading no sooner than
-  150 us after the supply, ibias, vcm and the input have come up. Every power-up that ran, at the
-  five corners and at ss 3.0 V 0 C with low passives, after 2 us, 10 us and 1 ms ramps, with
+  150 us after the supply, ibias, vcm and the input have come up. All 108 power-ups, at the five
+  corners and the four crossings, after 2 us, 10 us and 1 ms ramps, pin high and low, with
   10 kOhm and with open outputs on 10 pF, held the output common mode within 9.7 mV of vcm and
-  under 0.55 mV p-p over 100 to 150 us after its ramp.
+  under 0.55 mV p-p over 100 to 150 us after the ramp.
 - Read each code 8 us after it is applied, as the trim bench does. Steps of eight coarse units
-  and of one fine unit read at 8 us within 0.006% and 0.065% of their value at 200 us (tt,
-  ss_cold and ff_cold, four samples each, one ff_cold sample not finished).
-- After the pin falls at the kept code, read the residual 8 us later. The reading stayed within
-  20 uV of its value 1 ms after the fall from 0.012 us on, and moved by at most 1.95 uV between
-  8 us and 1 ms. The runs at 85 C did not finish. There CI's pin_shift row holds the pin-low
-  reading at 8 us against the pin-high one on 16 samples at ss_hot and ff_hot.
+  and of one fine unit read at 8 us within 0.006% and 0.076% of their value at 200 us (four
+  samples at each of the five corners).
+- After the pin falls at the kept code, read the residual 8 us later. On the same 20 samples,
+  0 C and 85 C included, the reading stayed within 20 uV of its value 1 ms after the fall from
+  0.012 us on, moved by at most 6.8 uV between 8 us and 1 ms, and differed from the pin-high
+  reading by at most 0.049 nA. So the wait after the fall is the trim bench's own 8 us.
 
 ## Recorded runs
 
 These runs are outside CI. Each writes its table into doc/ with the command and the commit that
 made it, and every one ran on the Magic extraction of the core with the trim-mode circuit of this
 version (the servo's own followers, the complementary bypass and cm_amp's lag capacitors on vcm).
-Commits 3ff9dac, 38cf64e, 371d189, f1d6353 and 61eafc9 hold the same devices and nets as the CI run; only comments in the netlists changed after them.
+Commits 3ff9dac, 38cf64e, 371d189, f1d6353, 61eafc9 and 1e4af17 hold the same devices and nets as the CI run; after them only comments in the netlists changed, and benches were split.
 
 | Run | Table | Result |
 |---|---|---|
@@ -296,11 +298,9 @@ Commits 3ff9dac, 38cf64e, 371d189, f1d6353 and 61eafc9 hold the same devices and
 | `make headroom` | Headroom (doc/headroom.md, 371d189) | Every output device saturated at ss_hot and ss_cold. Least vds - vdsat 14 mV (common-mode sink units, ss_cold), 75 mV (M7, M8, ss_cold) |
 | `make mismatch` | Trimmed mismatch samples (doc/mismatch.md, 38cf64e) | All 32 samples gave figures, 16 at ss_hot and 16 at ss_cold, nine of them with their reading released from code 0 by a transient: THD at most 0.087%, gm_load change at most 0.27%, outputs from 0.641 V to 1.999 V |
 | `make drift` | Drift of a room-temperature trim (doc/drift.md, 68f1e07) | With the codes found at 27 C on the 16 tt samples, all 16 at 0 C and all 16 at 85 C, both at 3.0 V, gave figures, nine at 0 C with their reading released from code 0 by a transient: THD at most 0.088%, gm_load change at most 0.32%, outputs from 0.582 V to 2.057 V |
-| `make trimmode` | Trim mode (doc/trimmode.md, 61eafc9) | Stopped before its end for lack of time, and the table was written from its run folders. 68 of 108 power-ups finished (every one at the five corners and 8 of 12 at ss_cold_bcs), and every one settled; the other three crossings did not run here, and `make crossings` ran the 10 us pin-high power-up there. 11 of 20 pin falls finished (tt, ss_cold, three of ff_cold), and every one met its checks. None failed |
+| `make trimmode` | Trim mode (doc/trimmode.md, 61eafc9 and 1e4af17) | Stopped before its end on 61eafc9; the corners that it left unfinished (the power-ups at the four crossings, the pin falls at ff_cold, ss_hot and ff_hot) ran again whole on 1e4af17 (`make trimmode-rest FROM=61eafc9 JOBS=3`), and the table names the commit of each row. All 108 power-ups settled (at most 9.68 mV from vcm, 0.542 mV p-p), and all 20 pin falls met their checks (steps at 8 us within 0.076%, move after the fall at most 6.76 uV, pin low against high at most 0.049 nA). None failed |
 
 ## Not yet characterised
 
 - The model's agreement with the transistors.
-- The rest of `make trimmode`: the power-ups at ff_cold_wcs, ff_hot_wcs and ss_cold_3v6 and four
-  at ss_cold_bcs, and the pin falls at 85 C.
 - Extraction beside schematic on this version of the circuit.
