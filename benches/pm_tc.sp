@@ -35,7 +35,6 @@ VSF sf_drv sf_load 0
 
 .control
 set num_threads=1
-op
 alter VPROBE acmag=1
 alter IPROBE acmag=0
 ac dec 20 1k 1g

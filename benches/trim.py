@@ -21,6 +21,7 @@ DRIFT_CM_LIMIT_V = 0.05   # further from vcm, the solver found the common-mode l
 DRIFT_HELD = "xdut."      # the macro's nodes, which the drift runs start from
 DRIFT_SPAN_S = 200e-6     # the servo and the common-mode filter settle within about 150 us
 DRIFT_STEP_S = 100e-9
+DRIFT_MAX_STEP_S = 1e-6  # the same drift figures as at 100 ns, in about two thirds of the time
 DRIFT_TAIL_S = 20e-6
 DRIFT_SETTLED_V = 20e-6
 
@@ -183,7 +184,7 @@ def measure_drift(continuation, code, outp, outn):
         alter(ngspice, "rtest", "resistance", 1e12)
         ngspice.command(f"option temp={temperature}")
         ngspice.command("save " + " ".join(f"v({node})" for node in (outp, outn, vcm)))
-        ngspice.analysis(f"tran {DRIFT_STEP_S:g} {DRIFT_SPAN_S:g} 0 {DRIFT_STEP_S:g}")
+        ngspice.analysis(f"tran {DRIFT_STEP_S:g} {DRIFT_SPAN_S:g} 0 {DRIFT_MAX_STEP_S:g}")
         time = ngspice.vector("time")
         if time[-1] < DRIFT_SPAN_S * 0.999:
             raise ConvergenceError(f"the drift run at {temperature} C stopped at {time[-1]:.4g} s")

@@ -429,12 +429,15 @@ Fix:
 - The trim-fixture copy of pm_cm is a bench of its own, pm_cm_trim (one macro, about 20 s at tt),
   which the planted fault now reruns in place of pm_cm's five copies; servo_uncrossed reruns
   servo.
-- The recovery bench reads the operating point from the first point of its transient in place of
+- The recovery and pm_tc benches read their operating point from their own analyses in place of
   a separate op.
+- The two 200 us drift transients of each trim sample at tt (93 s of its 163 s) take steps of up
+  to 1 us in place of 100 ns, with the 100 ns print step kept. On two samples they took 58 s
+  and gave the same drift figures to five digits. A 1 us print step as well stopped ngspice at
+  once with "timestep too small" at node ibias, and reltol 1e-5 saved only 17 s.
 
-Tried and not kept: a 1 us in place of 100 ns largest step for the two 200 us drift transients of
-each trim sample at tt (about 110 s of its 155 s); ngspice stopped at once with "timestep too
-small" at node ibias. KLU was not tried again, since it had landed on the wrong state before (see
+The run of the split benches (2bd517f, fresh clone, alone) took 2011 s, 1892 s of benches and
+64 s of faults, with 14,684 CPU s. KLU was not tried again, since it had landed on the wrong state before (see
 "Extracted core too slow for CI"); a run here of every bench at tt with it fell back to a
 transient operating point in pm_buffer, pm_follower, pm_tc and gm_load, and moved pm_buffer's
 margin from 68.7 to 132.7 degrees.
