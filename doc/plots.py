@@ -1,6 +1,7 @@
 """Plots for the datasheet, drawn from the run folders that signoff leaves in build/."""
 import argparse
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -17,15 +18,23 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = tuple(corner["name"] for corner in
                 tomllib.loads((ROOT / "signoff/waidrive.limits.toml").read_text())["corner"])
 LOADS = ("float500", "ground500", "float2k7", "ground2k7")
+TITLE_CHARACTERS = 110   # at 8 points across an 8 inch figure
+
+
+def title(text):
+    return textwrap.fill(text, TITLE_CHARACTERS)
+
+
+def run_file(path):
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing, so the plot can't be drawn from this run")
+    return path
 
 
 def output_current(runs, target, stamp):
     figure, (wave, spectrum) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
-        path = runs / "thd" / corner / "thd.txt"
-        if not path.is_file():
-            continue
-        time, vectors = read_wrdata(path)
+        time, vectors = read_wrdata(run_file(runs / "thd" / corner / "thd.txt"))
         current = next(iter(vectors.values()))
         start, stop = last_periods(time, 80e3, 4)
         keep = (time >= start) & (time <= stop)
@@ -43,7 +52,7 @@ def output_current(runs, target, stamp):
     spectrum.set_xlabel("harmonic at tt")
     spectrum.set_ylabel("dBc")
     spectrum.set_ylim(-120, 5)
-    figure.suptitle(f"1 mA p-p at 80 kHz into 2 kOhm ({stamp})", fontsize=8)
+    figure.suptitle(title(f"1 mA p-p at 80 kHz into 2 kOhm ({stamp})"), fontsize=8)
     figure.tight_layout()
     figure.savefig(target / "output_current.png", dpi=90)
 
@@ -54,29 +63,29 @@ def loop_gain(path):
 
 
 def loops(runs, target, stamp):
-    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(8, 5.5), sharex=True)
     curves = [("pm_tc", "pm_tc.txt", "transconductance loop")]
     curves += [("pm_cm", f"pm_cm_{load}.txt", f"common mode, {load}") for load in LOADS]
-    curves += [("pm_buffer", "pm_buffer.txt", "buffer A1")]
+    curves += [("pm_cm_trim", "pm_cm_trim.txt", "common mode, trim fixture, pin high")]
+    curves += [("pm_buffer", f"pm_buffer_{mode}.txt", f"buffer A1, {mode}") for mode in ("use", "trim")]
+    curves += [("pm_follower", f"pm_follower_{mode}.txt", f"servo follower, {mode}") for mode in ("use", "trim")]
     curves += [("pm_servo", f"pm_servo_{load}.txt", f"dc servo, {load}") for load in ("float500", "open")]
-    for bench, name, label in curves:
-        path = runs / bench / "tt" / name
-        if not path.is_file():
-            continue
-        frequency, gain = loop_gain(path)
+    for index, (bench, name, label) in enumerate(curves):
+        style = "-" if index < 10 else "--"   # past the ten colours of the default cycle
+        frequency, gain = loop_gain(run_file(runs / bench / "tt" / name))
         margin = phase_margin(frequency, gain)
         floor = phase_floor(frequency, gain)
         text = f"{label}, {margin.margin_deg:.0f} deg, floor {floor.margin_deg:.0f} deg"
-        magnitude.semilogx(frequency, 20 * numpy.log10(numpy.abs(gain)), label=text)
-        phase.semilogx(frequency, numpy.degrees(numpy.unwrap(numpy.angle(gain))))
+        magnitude.semilogx(frequency, 20 * numpy.log10(numpy.abs(gain)), style, label=text)
+        phase.semilogx(frequency, numpy.degrees(numpy.unwrap(numpy.angle(gain))), style)
     magnitude.axhline(0, color="grey", linewidth=0.5)
     magnitude.set_ylabel("loop gain (dB)")
-    magnitude.legend(fontsize=7)
+    magnitude.legend(fontsize=6, ncol=2)
     phase.axhline(-135, color="grey", linewidth=0.5, linestyle=":")
     phase.set_ylim(-360, 45)
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    figure.suptitle(f"Loop gains at tt, Tian probe ({stamp})", fontsize=8)
+    figure.suptitle(title(f"Loop gains at tt, Tian probe ({stamp})"), fontsize=8)
     figure.tight_layout()
     figure.savefig(target / "loop_gain.png", dpi=90)
 
@@ -84,10 +93,7 @@ def loops(runs, target, stamp):
 def recovery(runs, target, stamp):
     figure, axis = plt.subplots(figsize=(8, 3))
     for corner in CORNERS:
-        path = runs / "recovery" / corner / "recovery.txt"
-        if not path.is_file():
-            continue
-        time, vectors = read_wrdata(path)
+        time, vectors = read_wrdata(run_file(runs / "recovery" / corner / "recovery.txt"))
         deviation = numpy.max(numpy.abs(numpy.vstack(list(vectors.values()))), axis=0)
         keep = time >= 95e-6
         axis.semilogy((time[keep] - 100e-6) * 1e6, numpy.maximum(deviation[keep], 1e-5) * 1e3, label=corner)
@@ -95,7 +101,7 @@ def recovery(runs, target, stamp):
     axis.set_xlabel("time after the burst (us)")
     axis.set_ylabel("larger output deviation (mV)")
     axis.legend(fontsize=7)
-    axis.set_title(f"Recovery of open outputs on 10 pF after a full-scale burst ({stamp})", fontsize=8)
+    axis.set_title(title(f"Recovery of open outputs on 10 pF after a full-scale burst ({stamp})"), fontsize=8)
     figure.tight_layout()
     figure.savefig(target / "recovery.png", dpi=90)
 
