@@ -1,0 +1,297 @@
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "runs"))
+
+from spicefiles import SpiceError, number, read_netlist  # noqa: E402
+from waidrive.measure import MeasureError, tian_loop_gain  # noqa: E402
+from waidrive.model import (BLOCKING_F, FREQUENCY_HZ, LOAD_OHM, ModelError, error_pct,  # noqa: E402
+                            transconductance)
+from waidrive.ngshared import FALLBACK, NgspiceError, shared  # noqa: E402
+
+RESISTOR_HALVES = ("xrinp", "xrinn")
+COPIES = ("ratio", "gm", "zout", "tian_v", "tian_i")
+NODESET = ".nodeset v({copy}.outp)=1.32 v({copy}.outn)=1.32"
+
+# The macro's pins, as the benches wire them
+PINS = ("vinp vinn outp outn vcm ibias "
+        "dacp_sign dacp_c3 dacp_c2 dacp_c1 dacp_c0 dacp_f4 dacp_f3 dacp_f2 dacp_f1 dacp_f0 "
+        "dacn_sign dacn_c3 dacn_c2 dacn_c1 dacn_c0 dacn_f4 dacn_f3 dacn_f2 dacn_f1 dacn_f0 trim")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"model: ${name} is not set, so this runs only under signoff")
+    return value
+
+
+def subcircuit(text, name):
+    """The statements of one subcircuit, continuation lines joined, .subckt first and .ends last."""
+    statements, inside = [], False
+    for line in text.splitlines():
+        words = line.split(";", 1)[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        if not inside:
+            continue
+        if keyword == "+":
+            statements[-1] += " " + " ".join(words[1:])
+        elif keyword.startswith("+"):
+            statements[-1] += " " + " ".join([words[0][1:], *words[1:]])
+        else:
+            statements.append(" ".join(words))
+        if keyword == ".ends":
+            return statements
+    raise BenchError(f"no whole subcircuit {name}")
+
+
+def split_feedback(macro_text):
+    """waidrive_loops and waidrive again, with the core's xp and xn apart from those of tc_stage.
+
+    The core takes xp and xn only at the drains of the cascodes M3 and M4, so a source between
+    core_xp and xp reads the current of M5, and one between core_xn and xn that of M6.
+    """
+    loops = subcircuit(macro_text, "waidrive_loops")
+    cores = [index for index, statement in enumerate(loops) if statement.split()[-1].lower() == "waidrive_core"]
+    if len(cores) != 1:
+        raise BenchError(f"waidrive_loops holds {len(cores)} instances of waidrive_core, not one")
+    core = loops[cores[0]].split()
+    if [node.lower() for node in core[1:3]] != ["xp", "xn"]:
+        raise BenchError(f"the core's first nodes are {core[1]} and {core[2]}, not xp and xn")
+    loops[cores[0]] = " ".join([core[0], "core_xp", "core_xn", *core[3:]])
+    loops[0] = loops[0].replace("waidrive_loops", "model_loops", 1) + " xp xn core_xp core_xn"
+    loops[-1] = ".ends model_loops"
+
+    macro = subcircuit(macro_text, "waidrive")
+    instances = [index for index, statement in enumerate(macro) if statement.split()[-1].lower() == "waidrive_loops"]
+    if len(instances) != 1:
+        raise BenchError(f"waidrive holds {len(instances)} instances of waidrive_loops, not one")
+    words = macro[instances[0]].split()
+    macro[instances[0]] = " ".join([*words[:-1], "xp xn core_xp core_xn model_loops"])
+    macro[0] = macro[0].replace("waidrive", "model_macro", 1) + " xp xn core_xp core_xn"
+    macro[-1] = ".ends model_macro"
+    return loops + macro
+
+
+def resistor_halves(path):
+    """w and l of XRINP and XRINN, as tc_stage draws them."""
+    try:
+        _, subcircuits = read_netlist("tc_stage\n" + path.read_text())
+    except SpiceError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if "tc_stage" not in subcircuits:
+        raise BenchError(f"{path} holds no subcircuit tc_stage")
+    found = {name: (model, parameters) for name, _, model, parameters in subcircuits["tc_stage"][1]}
+    halves = []
+    for name in RESISTOR_HALVES:
+        if name not in found:
+            raise BenchError(f"tc_stage has no {name.upper()}")
+        model, parameters = found[name]
+        if model != "rppd" or "w" not in parameters or "l" not in parameters:
+            raise BenchError(f"tc_stage: {name.upper()} is not an rppd with w and l")
+        try:
+            halves.append((number(parameters["w"]), number(parameters["l"])))
+        except SpiceError as error:
+            raise BenchError(f"tc_stage: {name.upper()}: {error}") from None
+    return halves
+
+
+def references(path):
+    """The bench supply less its VDD source, since the copies share one."""
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    kept = [line for line in lines if not re.match(r"(?i)vdd\s", line)]
+    if len(kept) != len(lines) - 1:
+        raise BenchError(f"{path} has no single VDD source to leave out")
+    return kept
+
+
+def copy(name, body, supply, pins):
+    return [f".subckt {name} vdd", *supply, *pins, *body, f".ends {name}"]
+
+
+def deck(header, netlist, root):
+    benches = root / "benches"
+    supply = references(benches / "supply.inc")
+    pins = (benches / "code_zero.inc").read_text().splitlines()
+    loops = [line for line in (benches / "loops.inc").read_text().splitlines() if line.strip()]
+    halves = resistor_halves(root / "circuit" / "tc_stage.spice")
+    held_input = ["VIN sin 0 1.2", "RSP sin vinp 1k", "RSN sin vinn 1k"]
+    ac_input = ["VSP sp 0 dc 1.2 ac 0.5", "VSN sn 0 dc 1.2 ac 0.5 180", "RSP sp vinp 1k", "RSN sn vinn 1k"]
+    load = [f"CBP outp lp {BLOCKING_F:g}", f"CBN outn ln {BLOCKING_F:g}", f"RL lp ln {LOAD_OHM:g}",
+            "RLP lp 0 1g", "RLN ln 0 1g"]
+    closed = ["VCM cm_drv cm_load 0", "VA1 a1_drv a1_load 0", "VSERVOP outp servo_p 0", "VSERVON outn servo_n 0",
+              "VSF sf_drv sf_load 0"]
+
+    lines = ["waidrive model: block figures and Gm of the macro at 80 kHz",
+             f'.include "{header}"',
+             f'.include "{netlist}"',
+             f'.include "{root / "circuit" / "waidrive.spice"}"',
+             *split_feedback((root / "circuit" / "waidrive.spice").read_text())]
+
+    # MIRROR RATIO
+    # The outputs are held at ac ground by 1 F and open at dc, so the operating point is that of
+    # the macro behind its blocking capacitors.
+    lines += copy("model_ratio", [
+        *ac_input,
+        f"XDUT {PINS} vdd 0 xp xn core_xp core_xn model_macro",
+        "VM5 core_xp xp 0",
+        "VM6 core_xn xn 0",
+        "VOUTP outp heldp 0",
+        "VOUTN outn heldn 0",
+        "CHELDP heldp 0 1",
+        "CHELDN heldn 0 1"], supply, pins)
+
+    # GM INTO THE LOAD
+    lines += copy("model_gm", [*ac_input, f"XDUT {PINS} vdd 0 waidrive", *load], supply, pins)
+
+    # OUTPUT IMPEDANCE
+    lines += copy("model_zout", [*held_input, f"XDUT {PINS} vdd 0 waidrive",
+                                 "ITP 0 outp dc 0 ac 1", "ITN 0 outn dc 0 ac 1 180"], supply, pins)
+
+    # LOOP GAIN
+    # Tian's two injections go to two copies at one operating point, so that one sweep gives both
+    for name, probe_volts, probe_amps in (("model_tian_v", 1, 0), ("model_tian_i", 0, 1)):
+        lines += copy(name, [*held_input, *loops, *load, *closed,
+                             f"VPROBE vf_drv vf_load dc 0 ac {probe_volts}",
+                             f"IPROBE 0 vf_load dc 0 ac {probe_amps}"], supply, pins)
+
+    # INPUT RESISTOR
+    # 1 V ac across the two halves in series, bulk at ground as in tc_stage. They sit at 0 V dc
+    # in place of the 2 V or so of xp, which moves Rin by under 10 ppm.
+    for (width, length), end in zip(halves, ("rinp", "rinn")):
+        lines.append(f"X{end.upper()} {end} rmid 0 rppd w={width:.6g} l={length:.6g}")
+    lines += ["VRINP rinp 0 dc 0 ac 0.5", "VRINN rinn 0 dc 0 ac 0.5 180"]
+
+    lines += ["VDD vdd 0 {vdd}"]
+    for name in COPIES:
+        lines += [f"X{name.upper()} vdd model_{name}", NODESET.format(copy=f"x{name}")]
+    return lines + [".end"]
+
+
+def quotient(numerator, denominator, what):
+    if denominator == 0:
+        raise BenchError(f"{what}: the divisor is zero")
+    return numerator / denominator
+
+
+def current(ngspice, copy_name, source):
+    return point(ngspice, f"v.x{copy_name}.{source}#branch")
+
+
+def point(ngspice, name):
+    values = ngspice.vector(name)
+    if values.size != 1:
+        raise BenchError(f"{name} has {values.size} points, not one at {FREQUENCY_HZ:g} Hz")
+    value = complex(values[0])
+    if not math.isfinite(abs(value)):
+        raise BenchError(f"{name} is {value}")
+    return value
+
+
+def measure(ngspice):
+    """Block figures and the transistors' Gm from the one sweep."""
+    ratio_p = quotient(current(ngspice, "ratio", "voutp"), current(ngspice, "ratio", "vm5"), "k_p, current of M5")
+    ratio_n = quotient(current(ngspice, "ratio", "voutn"), current(ngspice, "ratio", "vm6"), "k_n, current of M6")
+
+    drive = point(ngspice, "vrinn#branch") - point(ngspice, "vrinp#branch")
+    rin = quotient(point(ngspice, "rinp") - point(ngspice, "rinn"), drive / 2, "rin_ohm, current of the halves")
+
+    try:
+        loop_gain = complex(tian_loop_gain(
+            [point(ngspice, "xtian_v.vf_load")], [current(ngspice, "tian_v", "vprobe")],
+            [point(ngspice, "xtian_i.vf_load")], [current(ngspice, "tian_i", "vprobe")], node="minus")[0])
+    except MeasureError as error:
+        raise BenchError(f"loop gain: {error}") from None
+
+    zout = point(ngspice, "xzout.outp") - point(ngspice, "xzout.outn")
+
+    load_current = (point(ngspice, "xgm.lp") - point(ngspice, "xgm.ln")) / LOAD_OHM
+    gm = quotient(load_current, point(ngspice, "xgm.vinp") - point(ngspice, "xgm.vinn"), "Gm, input voltage")
+
+    results = {"tc_stage": {"rin_ohm": rin}, "out_stage": {"k_p": ratio_p, "k_n": ratio_n},
+               "tc_loop": {"loop_gain": loop_gain}, "outputs": {"zout_ohm": zout}}
+    return results, gm
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    temperature = float(environment("SIGNOFF_TEMP"))
+    for path in (header, netlist):
+        if not path.is_file():
+            print(f"model: corner {corner}: {path} is missing", file=sys.stderr)
+            return 1
+
+    # Each copy of the macro would draw its own mismatch, so its figures would not be one sample's
+    if os.environ.get("SIGNOFF_SEED"):
+        print(f"model: corner {corner}: runs without mismatch only, not at seed {os.environ['SIGNOFF_SEED']}",
+              file=sys.stderr)
+        return 1
+
+    try:
+        lines = deck(header, netlist, ROOT)
+    except (BenchError, OSError) as error:
+        print(f"model: corner {corner}: {error}", file=sys.stderr)
+        return 1
+    (folder / "model.sp").write_text("\n".join(lines) + "\n")
+
+    os.chdir(ROOT)
+    started = time.process_time()
+    ngspice = shared()
+    try:
+        ngspice.load_osdi()
+        ngspice.load(lines)
+        ngspice.analysis(f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}")
+        # Every copy rests on the one operating point, so a fallback anywhere voids them all
+        fallback = [line for line in ngspice.output if FALLBACK in line.lower()]
+        if fallback:
+            raise BenchError(f"an operating point fell back to a transient ({fallback[0].strip()}), "
+                             "and every figure rests on it")
+        analysed = [float(value) for value in re.findall(r"TEMP = (\S+)", "\n".join(ngspice.output))]
+        if not analysed:
+            raise BenchError("ngspice gave no temperature for the sweep")
+        if any(abs(value - temperature) > 0.01 for value in analysed):
+            raise BenchError(f"the sweep ran at {analysed[0]:g} C, not {temperature:g} C")
+        results, gm_transistors = measure(ngspice)
+        gm = transconductance(results)
+        error = error_pct(gm.gm_s, gm_transistors)
+    except (NgspiceError, BenchError, ModelError) as error:
+        print(f"model: corner {corner}: {error}", file=sys.stderr)
+        return 1
+    finally:
+        (folder / "model.ngspice.log").write_text("\n".join(ngspice.output) + "\n")
+    seconds = time.process_time() - started
+
+    print(f"gm_error_pct = {error:.6g}")
+    print(f"gm_model_us = {abs(gm.gm_s) * 1e6:.6g}")
+    print(f"gm_transistors_us = {abs(gm_transistors) * 1e6:.6g}")
+    print(f"k_p = {abs(results['out_stage']['k_p']):.6g}")
+    print(f"k_n = {abs(results['out_stage']['k_n']):.6g}")
+    print(f"rin_ohm = {abs(gm.rin_ohm):.6g}")
+    print(f"loop_gain_mag = {abs(gm.loop_gain):.6g}")
+    print(f"zout_kohm = {abs(gm.zout_ohm) / 1e3:.6g}")
+    print(f"model: corner {corner}: K {gm.ratio.real:.4f}{gm.ratio.imag:+.4f}j, T {abs(gm.loop_gain):.1f} at "
+          f"{math.degrees(math.atan2(gm.loop_gain.imag, gm.loop_gain.real)):.1f} deg, "
+          f"loop share {abs(gm.loop_share):.5f}, load share {abs(gm.load_share):.5f}, "
+          f"{seconds:.1f} CPU s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
