@@ -131,3 +131,13 @@ def test_both_tables_written(tmp_path, monkeypatch):
     datasheet = (tmp_path / "DATASHEET.md").read_text()
     assert "| zout | at least 150 | kOhm | 612.5 / 607.7 |" in datasheet
     assert "from run A, then the schematic value from run B" in datasheet
+
+
+def test_a_model_row_says_that_its_figure_is_the_model(tmp_path):
+    values = tmp_path / "values.csv"
+    (tmp_path / "model" / "tt").mkdir(parents=True)
+    shutil.copy(CASES / "tables_extracted.spice", tmp_path / "model" / "tt" / "cells.spice")
+    values.write_text("row,where,value,unit,netlist\nmodel_gm,tt,0.12,%,schematic\n")
+    found = tables.read(values)
+    assert found["model_gm", "tt"] == [(0.12, "model, blocks extracted")]
+    assert row(tables.table(found), "model_gm")[-2:] == ["model, blocks extracted", "met"]
