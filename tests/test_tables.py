@@ -23,6 +23,10 @@ old results
 {tables.BESIDE_START}
 old comparison
 {tables.BESIDE_END}
+
+{tables.MODEL_START}
+old model
+{tables.MODEL_END}
 """
 
 
@@ -106,6 +110,7 @@ def test_beside_refuses_a_whole_run_on_the_schematic(tmp_path):
 def test_missing_schematic_run_is_written_and_fails(tmp_path, monkeypatch):
     whole = {point: "extracted" for point in WHOLE}
     values = make_run(tmp_path / "whole", "tables_values.csv", whole)
+    model_logs(tmp_path / "whole" / "spec")
     for name in ("README", "DATASHEET"):
         document = tmp_path / f"{name}.md"
         document.write_text(MARKED)
@@ -123,6 +128,7 @@ def test_both_tables_written(tmp_path, monkeypatch):
     whole = {point: "extracted" for point in WHOLE}
     values = make_run(tmp_path / "whole", "tables_values.csv", whole)
     schematic = make_run(tmp_path / "schematic", "tables_schematic_values.csv", SCHEMATIC)
+    model_logs(tmp_path / "whole" / "spec")
     for name in ("README", "DATASHEET"):
         document = tmp_path / f"{name}.md"
         document.write_text(MARKED)
@@ -131,6 +137,7 @@ def test_both_tables_written(tmp_path, monkeypatch):
     datasheet = (tmp_path / "DATASHEET.md").read_text()
     assert "| zout | at least 150 | kOhm | 612.5 / 607.7 |" in datasheet
     assert "from run A, then the schematic value from run B" in datasheet
+    assert "| Rin (Ohm) |" in datasheet and "old model" not in datasheet
 
 
 def test_a_model_row_says_that_its_figure_is_the_model(tmp_path):
@@ -141,3 +148,25 @@ def test_a_model_row_says_that_its_figure_is_the_model(tmp_path):
     found = tables.read(values)
     assert found["model_gm", "tt"] == [(0.12, "model, blocks extracted")]
     assert row(tables.table(found), "model_gm")[-2:] == ["model, blocks extracted", "met"]
+
+
+def model_logs(spec, skip=()):
+    for corner in tables.CORNERS:
+        folder = spec / "model" / corner
+        folder.mkdir(parents=True)
+        text = "".join(f"{name} = {index + 1}.5\n" for index, (name, _) in enumerate(tables.MODEL_FIGURES)
+                       if name not in skip)
+        (folder / "command.log").write_text(text + f"model: corner {corner}: K 11.0+0.0j\n")
+
+
+def test_model_table_reads_each_corner(tmp_path):
+    model_logs(tmp_path)
+    lines = tables.model_table(tmp_path)
+    assert lines[0] == ["Figure", *tables.CORNERS]
+    assert row(lines, "Rin (Ohm)") == ["Rin (Ohm)", *["3.5"] * len(tables.CORNERS)]
+
+
+def test_model_table_fails_on_a_missing_figure(tmp_path):
+    model_logs(tmp_path, skip=("zout_kohm",))
+    with pytest.raises(tables.RunError, match="lacks zout_kohm"):
+        tables.model_table(tmp_path)
