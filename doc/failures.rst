@@ -438,7 +438,7 @@ Fix:
 
 The run of the split benches (2bd517f, fresh clone, alone) took 2011 s, 1892 s of benches and
 64 s of faults, with 14,684 CPU s. With the model bench and its planted fault added (caf5716) it
-took 2045 s, 1782 s of benches and 203 s of faults, so 30 minutes is still not shown on this
+took 2045 s, 1782 s of benches and 203 s of faults (2100 s on 689609e), so 30 minutes is still not shown on this
 machine, which ran 26583a8 in 2635 s against 2001 s for the CI run of that submission. KLU was not tried again, since it had landed on the wrong state before (see
 "Extracted core too slow for CI"); a run here of every bench at tt with it fell back to a
 transient operating point in pm_buffer, pm_follower, pm_tc and gm_load, and moved pm_buffer's
