@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -227,6 +228,14 @@ def measure(ngspice):
     return results, gm
 
 
+def encoded(results):
+    """Block figures as JSON, a complex figure as [real, imaginary]."""
+    def value(number):
+        number = complex(number)
+        return [number.real, number.imag] if number.imag else number.real
+    return {block: {name: value(number) for name, number in figures.items()} for block, figures in results.items()}
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     header = Path(environment("SIGNOFF_HEADER")).resolve()
@@ -277,6 +286,12 @@ def main():
     finally:
         (folder / "model.ngspice.log").write_text("\n".join(ngspice.output) + "\n")
     seconds = time.process_time() - started
+
+    # BLOCK FIGURES
+    # for the records outside CI, which run the model again from them
+    record = {"corner": corner, "temperature": temperature, "frequency_hz": FREQUENCY_HZ,
+              "blocks": encoded(results), "gm_transistors_s": [gm_transistors.real, gm_transistors.imag]}
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
     print(f"gm_error_pct = {error:.6g}")
     print(f"gm_model_us = {abs(gm.gm_s) * 1e6:.6g}")
