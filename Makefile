@@ -39,8 +39,8 @@ datasheet:
 # signoff sim fails on a missed row as on a crash; it writes the values it has either way.
 .PHONY: schematic layout-png
 schematic:
-	signoff sim signoff/waidrive.toml thd zout gm_load pm_tc pm_cm pm_buffer pm_servo \
-	    --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic -j 4 --out build/schematic
+	signoff sim signoff/waidrive.toml thd zout servo gm_load pm_tc pm_cm pm_cm_trim pm_buffer pm_follower pm_servo \
+	    --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic -j $(JOBS) --out build/schematic
 
 # LAYOUT PLOT, outside CI, written from the GDS with KLayout
 layout-png: layout
