@@ -9,7 +9,7 @@ VCMREF vcmsrc 0 1.32
 VIN sin 0 1.2
 
 * SERVO RANGE
-* Two more copies in the trim load, whose servo inputs are held 0.5 V above and below vcm, in
+* Two copies in the trim load, whose servo inputs are held 0.5 V above and below vcm, in
 * opposite senses, which steers the servo's pair fully. Half the difference of their load currents
 * is the servo's range at the outputs, free of the macro's own offset.
 IBIAS3 vdd ibias3 10u
