@@ -293,6 +293,18 @@ def main():
               "blocks": encoded(results), "gm_transistors_s": [gm_transistors.real, gm_transistors.imag]}
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
+    # TRIM DAC
+    import model_dac
+    try:
+        dac = model_dac.measure(ngspice, header, netlist, ROOT, folder, temperature)
+    except (NgspiceError, model_dac.DacError) as error:
+        print(f"model: corner {corner}: trim DAC: {error}", file=sys.stderr)
+        return 1
+    record["blocks"]["trim_dac"] = dac
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+    print("\n".join(model_dac.printed(dac)))
+    print(f"model: corner {corner}: trim DAC deck {dac['cpu_s']:.1f} CPU s", file=sys.stderr)
+
     print(f"gm_error_pct = {error:.6g}")
     print(f"gm_model_us = {abs(gm.gm_s) * 1e6:.6g}")
     print(f"gm_transistors_us = {abs(gm_transistors) * 1e6:.6g}")
