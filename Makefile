@@ -94,3 +94,13 @@ headroom:
 JOBS ?= 4
 mismatch drift:
 	$(PYTHON) runs/mismatch.py $@ -j $(JOBS) --command "make $@"
+
+# TRIM OVER A POPULATION, outside CI, written to doc/population.md and two plots in doc/img
+# The DAC's steps come from the model runs of RUN and the spreads from the trim runs of TRIM_RUN,
+# which is RUN unless named. COMMIT and TRIM_COMMIT name the runs' commits where the folder is not in a clone.
+.PHONY: record-population
+record-population:
+	$(PYTHON) runs/population.py --run "$(or $(RUN),build/signoff/waidrive)" \
+	    --trim-run "$(or $(TRIM_RUN),$(RUN),build/signoff/waidrive)" \
+	    $(if $(COMMIT),--commit $(COMMIT)) $(if $(TRIM_COMMIT),--trim-commit $(TRIM_COMMIT)) \
+	    --command "make $@$(if $(RUN), RUN=$(RUN))$(if $(TRIM_RUN), TRIM_RUN=$(TRIM_RUN))"
