@@ -302,8 +302,11 @@ def write_table(path, results, fits, shifts, stamp, trim_stamp, drift_commit, co
                 f"{numpy.percentile(shifted, 99):+.3g} | {numpy.abs(shifted).max():.3g} | "
                 f"{numpy.mean(numpy.abs(shifted) > limit):.4f} | {max(abs(value) for value in values):.3g} |")
         lines.append("")
-    lines += ["## Plots", "", "![Trim transfer](img/trim_transfer.png)", "",
-              "![Drift over the population](img/population_drift.png)", ""]
+    lines += ["## Plots", ""]
+    lines += ["![Trim transfer](img/trim_transfer.png)" if ran else "The transfer plot is not drawn, since no "
+              "corner ran.", ""]
+    lines += ["![Drift over the population](img/population_drift.png)" if fits else "The drift plot is not "
+              f"drawn, since the drift at {TRIM_CORNER} is missing.", ""]
     path.write_text("\n".join(lines))
 
 
@@ -421,9 +424,16 @@ def main(argv=None):
     images.mkdir(parents=True, exist_ok=True)
     write_table(ROOT / options.table, results, fits, shifts, stamp, trim_stamp, drift_commit, options.command,
                 read_values(trim_run, "servo_gdc"))
-    plot_transfer(images / "trim_transfer.png", results, both)
+    # A plot that can't be drawn is removed, so that an old one is not taken for this run's
+    transfer, spread = images / "trim_transfer.png", images / "population_drift.png"
+    if any("error" not in results[corner] for corner in CORNERS):
+        plot_transfer(transfer, results, both)
+    else:
+        transfer.unlink(missing_ok=True)
     if fits:
-        plot_drift(images / "population_drift.png", fits, shifts, both)
+        plot_drift(spread, fits, shifts, both)
+    else:
+        spread.unlink(missing_ok=True)
     missing = [corner for corner in CORNERS if "error" in results[corner]]
     if missing:
         print(f"population: missing {', '.join(missing)}, listed in {options.table}", file=sys.stderr)

@@ -258,3 +258,21 @@ def test_drift_table_is_signed_as_its_open_output():
 def test_drift_table_with_a_sample_missing_fails():
     with pytest.raises(SystemExit, match="15 samples"):
         record.read_drift_table(CASES / "population_drift_short.md")
+
+
+def test_record_lists_every_missing_corner(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec" / "model" / "tt").mkdir(parents=True)
+    (run / "spec" / "model" / "tt" / "model.json").write_text('{"blocks": {"tc_stage": {}}}')
+    table = tmp_path / "population.md"
+    status = record.main(["--run", str(run), "--commit", "abc1234", "--trim-commit", "abc1234",
+                          "--drift", str(CASES / "population_drift.md"), "--table", str(table),
+                          "--images", str(tmp_path / "img"), "--command", "test"])
+    assert status == 1
+    text = table.read_text()
+    assert "tt is missing: " in text and "has no trim_dac block" in text
+    for corner in ("ss_hot", "ss_cold", "ff_cold", "ff_hot"):
+        assert f"{corner} is missing: no " in text
+    assert "Corners run: none." in text
+    assert "transfer plot is not drawn" in text and "drift plot is not drawn" in text
+    assert not (tmp_path / "img" / "trim_transfer.png").exists()
