@@ -287,10 +287,19 @@ def main():
         (folder / "model.ngspice.log").write_text("\n".join(ngspice.output) + "\n")
     seconds = time.process_time() - started
 
+    # DISTORTION
+    import model_distortion
+    try:
+        curves = model_distortion.run(ngspice, header, netlist, ROOT, folder, temperature, results, gm_transistors)
+    except model_distortion.DistortionError as error:
+        print(f"model: corner {corner}: {error}", file=sys.stderr)
+        return 1
+
     # BLOCK FIGURES
     # for the records outside CI, which run the model again from them
     record = {"corner": corner, "temperature": temperature, "frequency_hz": FREQUENCY_HZ,
               "blocks": encoded(results), "gm_transistors_s": [gm_transistors.real, gm_transistors.imag]}
+    record["blocks"]["distortion"] = curves.block
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
     print(f"gm_error_pct = {error:.6g}")
@@ -301,6 +310,8 @@ def main():
     print(f"rin_ohm = {abs(gm.rin_ohm):.6g}")
     print(f"loop_gain_mag = {abs(gm.loop_gain):.6g}")
     print(f"zout_kohm = {abs(gm.zout_ohm) / 1e3:.6g}")
+    for name, value in curves.figures.items():
+        print(f"{name} = {value:.6g}")
     print(f"model: corner {corner}: K {gm.ratio.real:.4f}{gm.ratio.imag:+.4f}j, T {abs(gm.loop_gain):.1f} at "
           f"{math.degrees(math.atan2(gm.loop_gain.imag, gm.loop_gain.real)):.1f} deg, "
           f"loop share {abs(gm.loop_share):.5f}, load share {abs(gm.load_share):.5f}, "
