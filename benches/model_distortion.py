@@ -12,6 +12,7 @@ for folder in (ROOT, ROOT / "benches", ROOT / "runs"):
         sys.path.insert(0, str(folder))
 
 from model import PINS, BenchError, split_feedback  # noqa: E402
+from spicefiles import SpiceError, flatten_cell, read_schematic  # noqa: E402
 from waidrive.distortion import fit, distortion  # noqa: E402
 from waidrive.model import FREQUENCY_HZ, ModelError  # noqa: E402
 from waidrive.ngshared import FALLBACK, NgspiceError  # noqa: E402
@@ -21,7 +22,11 @@ RECORD_AMPLITUDE_PP_A = 1.2e-3    # the largest amplitude of the record, which t
 SPAN_MARGIN = 1.05
 STEP = 1 / 64                     # of the folded sweep variable, exact in binary so the last point is kept
 HYSTERESIS = 1e-4                 # of each curve's range, between the rising and falling passes
-FIT_LIMITS = {"i5_a": 1e-5, "i6_a": 1e-5, "vfp_v": 1e-4, "vfn_v": 1e-4, "outp_a": 1e-5, "outn_a": 1e-5}
+FIT_LIMITS = {"i5_a": 1e-5, "i6_a": 1e-5, "vfp_v": 1e-4, "vfn_v": 1e-4, "outp_a": 1e-5, "outn_a": 1e-5,
+              "gate_p_f": 1e-4, "gate_n_f": 1e-4}
+MODELS = {"pmos": "sg13_hv_pmos", "nmos": "sg13_hv_nmos"}
+CORE = "xdut.xcore"
+INPUT_PAIR = ("xdut.xtc.xm1", "xdut.xtc.xm2")    # tc_stage stays schematic in every run
 
 # Lines that stop the sweep. ngspice warns of a singular matrix on the first iteration of some
 # operating points, before gmin stepping solves them, so that warning only counts without its end.
@@ -59,7 +64,22 @@ def hold_voltage(path):
     raise DistortionError(f"{path} gives no plain value of VCMREF to hold the outputs at")
 
 
-def deck(header, netlist, root, span_v):
+def vf_gates(netlist):
+    """The kit devices whose gates are on vfp and on vfn inside waidrive_core, as ngspice names them."""
+    try:
+        devices = flatten_cell(read_schematic(netlist), "waidrive_core")
+    except (SpiceError, OSError) as error:
+        raise DistortionError(f"{netlist}: {error}") from None
+    gates = {}
+    for side in ("vfp", "vfn"):
+        found = [device for device in devices if device.gate == side]
+        if not found:
+            raise DistortionError(f"{netlist}: no device of waidrive_core has its gate on {side}")
+        gates[side] = [f"n.{CORE}.{device.name}.n{MODELS[device.kind]}" for device in found]
+    return gates
+
+
+def deck(header, netlist, root, span_v, gates):
     """One macro copy with its outputs and the servo's inputs held, its input swept 0, +span, -span."""
     benches = root / "benches"
     supply = [line for line in (benches / "supply.inc").read_text().splitlines() if line.strip()]
@@ -99,6 +119,10 @@ def deck(header, netlist, root, span_v):
             f"VOUTN outn 0 {hold:g}",
             f"VSERVOP servo_p 0 {hold:g}",
             f"VSERVON servo_n 0 {hold:g}",
+
+            # GATE CAPACITANCE AND GM OF THE INPUT PAIR
+            ".save all " + " ".join([f"@{device}[cgg]" for side in ("vfp", "vfn") for device in gates[side]] +
+                                    [f"@n.{device}.nsg13_hv_pmos[gm]" for device in INPUT_PAIR]),
             ".end"]
 
 
@@ -118,7 +142,7 @@ def checked(printed, temperature):
         raise DistortionError(f"the sweep ran at {analysed[0]:g} C, not {temperature:g} C")
 
 
-def sweep(ngspice, lines, temperature):
+def sweep(ngspice, lines, temperature, gates):
     """The swept curves of the falling pass, +span to -span, after the rising pass is checked against it."""
     ngspice.load(lines)
     start = len(ngspice.output)
@@ -138,8 +162,16 @@ def sweep(ngspice, lines, temperature):
             curves[name] = ngspice.vector("v-sweep")
         else:
             curves[name] = ngspice.vector(vector)
+    for name, side in (("gate_p_f", "vfp"), ("gate_n_f", "vfn")):
+        curves[name] = sum(ngspice.vector(f"@{device}[cgg]") for device in gates[side])
+    for name, device in zip(("gm1_s", "gm2_s"), INPUT_PAIR):
+        curves[name] = ngspice.vector(f"@n.{device}.nsg13_hv_pmos[gm]")
+    for name, vector in names.items():
         if curves[name].size != curves["sweep"].size or not numpy.all(numpy.isfinite(curves[name])):
             raise DistortionError(f"the sweep gave {curves[name].size} points of {vector or name}, or not finite ones")
+    for name in ("gate_p_f", "gate_n_f", "gm1_s", "gm2_s"):
+        if curves[name].size != curves["sweep"].size or not numpy.all(curves[name] > 0):
+            raise DistortionError(f"the sweep gave {curves[name].size} points of {name}, or not positive ones")
 
     steps = round(3 / STEP)
     if curves["sweep"].size != steps + 1 or abs(curves["sweep"][-1] - 3) > 1e-9:
@@ -154,7 +186,9 @@ def sweep(ngspice, lines, temperature):
         if apart > HYSTERESIS:
             raise DistortionError(f"{name} differs by {apart:.2g} of its range between the rising and falling "
                                   "passes, so the sweep did not follow one solution")
-    return {name: values[steps // 3:] for name, values in curves.items() if name != "sweep"}
+    found = {name: values[steps // 3:] for name, values in curves.items() if name != "sweep"}
+    found["gm1_s"], found["gm2_s"] = curves["gm1_s"][0], curves["gm2_s"][0]
+    return found
 
 
 def run(ngspice, header, netlist, root, folder, temperature, results, gm_transistors_s):
@@ -165,16 +199,18 @@ def run(ngspice, header, netlist, root, folder, temperature, results, gm_transis
         if not abs(gm_transistors_s) > 0:
             raise DistortionError(f"the macro's Gm is {gm_transistors_s}, so the input span is unknown")
         span = float(f"{SPAN_MARGIN * RECORD_AMPLITUDE_PP_A / 2 / abs(gm_transistors_s):.6g}")
-        lines = deck(header, netlist, root, span)
+        gates = vf_gates(netlist)
+        lines = deck(header, netlist, root, span, gates)
         (folder / "model_distortion.sp").write_text("\n".join(lines) + "\n")
-        curves = sweep(ngspice, lines, temperature)
+        curves = sweep(ngspice, lines, temperature, gates)
         stages, residual = fit(**curves, span_v=span)
-        for name, values in curves.items():
-            if name in residual and residual[name] > FIT_LIMITS[name] * numpy.ptp(values):
+        for name, limit in FIT_LIMITS.items():
+            if residual[name] > limit * numpy.ptp(curves[name]):
                 raise DistortionError(f"the power series of {name} misses the swept curve by {residual[name]:.3g}, "
-                                      f"over {FIT_LIMITS[name]:g} of its range")
+                                      f"over {limit:g} of its range")
         total = distortion(stages, results, AMPLITUDE_PP_A, FREQUENCY_HZ)
-        static = distortion(stages, results, AMPLITUDE_PP_A, FREQUENCY_HZ, dynamic=False)
+        constant = distortion(stages, results, AMPLITUDE_PP_A, FREQUENCY_HZ, vf_term="constant")
+        static = distortion(stages, results, AMPLITUDE_PP_A, FREQUENCY_HZ, vf_term=None)
     except (BenchError, NgspiceError, ModelError, OSError) as error:
         raise DistortionError(f"distortion: {error}") from None
     except DistortionError as error:
@@ -183,10 +219,13 @@ def run(ngspice, header, netlist, root, folder, temperature, results, gm_transis
         (folder / "model_distortion.ngspice.log").write_text("\n".join(ngspice.output[start:]) + "\n")
 
     seconds = time.process_time() - started
-    figures = {"thd_model_pct": total.thd_pct, "thd_static_pct": static.thd_pct,
-               "hd3_model_pct": total.hd_pct(3), "vf_capacitance_pf": total.vf_capacitance_f * 1e12}
+    node = total.node
+    figures = {"thd_model_pct": total.thd_pct, "thd_constant_vf_pct": constant.thd_pct,
+               "thd_static_pct": static.thd_pct, "hd3_model_pct": total.hd_pct(3),
+               "vf_capacitance_pf": node.capacitance_f * 1e12}
     print(f"model: distortion: {len(curves['input_v'])} points over +/-{span:.4g} V, gm5 {stages.gm5_s * 1e3:.4g} mS, "
-          f"C_f {total.vf_capacitance_f * 1e12:.3g} pF, input {total.input_v:.4g} V for 1 mA p-p, "
+          f"gm1 {stages.gm1_s * 1e3:.4g} mS, C_T {node.probe_f * 1e12:.3g} pF, vf {node.capacitance_f * 1e12:.3g} pF "
+          f"of which gates {node.gate_f * 1e12:.3g} pF, input {total.input_v:.4g} V for 1 mA p-p, "
           f"worst fit {max(residual[name] / numpy.ptp(curves[name]) for name in residual):.2g} of range, "
           f"{seconds:.1f} CPU s", file=sys.stderr)
     if not all(math.isfinite(value) for value in figures.values()):
