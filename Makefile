@@ -94,3 +94,11 @@ headroom:
 JOBS ?= 4
 mismatch drift:
 	$(PYTHON) runs/mismatch.py $@ -j $(JOBS) --command "make $@"
+
+# THD OF THE MODEL, outside CI, written to doc/distortion.md and doc/img/thd_*.png
+# Reads the model bench's model.json at every corner of a signoff run folder, and the row thd of
+# the same run beside it. COMMIT names the run's commit where the clone has moved on since.
+.PHONY: record-thd
+record-thd: RUN ?= build/signoff/waidrive
+record-thd:
+	$(PYTHON) runs/distortion.py --run "$(RUN)" $(if $(COMMIT),--commit "$(COMMIT)") --command "make $@"

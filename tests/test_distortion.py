@@ -1,4 +1,5 @@
 import cmath
+import json
 import importlib.util
 import math
 from pathlib import Path
@@ -386,3 +387,69 @@ def test_sweep_output_checks():
         bench.checked([*solved, "Warning: Dynamic gmin stepping failed"], 27.0)
     with pytest.raises(bench.DistortionError, match="no temperature"):
         bench.checked(solved[1:], 27.0)
+
+
+# RECORD
+
+RECORD_SPEC = importlib.util.spec_from_file_location("distortion_record", ROOT / "runs" / "distortion.py")
+record = importlib.util.module_from_spec(RECORD_SPEC)
+RECORD_SPEC.loader.exec_module(record)
+
+
+def run_folder(tmp_path, corners=("tt",), thd=None):
+    blocks = {"tc_stage": {"rin_ohm": 11e3}, "tc_loop": {"loop_gain": [2.0, -135.0]},
+              "outputs": {"zout_ohm": [8e5, -1e5]}, "distortion": fit(*swept(span=0.7), span_v=0.7)[0].block()}
+    for corner in corners:
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "model.json").write_text(json.dumps({"corner": corner, "blocks": blocks}))
+    rows = ["row,where,value,unit,netlist"]
+    rows += [f"thd,{corner},{value},%,schematic" for corner, value in (thd or {}).items()]
+    rows += ["thd,tt sample 3,9.9,%,schematic", "thd_stretch,ss_hot,9.9,%,schematic"]
+    (tmp_path / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+    return tmp_path
+
+
+def test_record_reads_complex_figures_and_curves(tmp_path):
+    stages_, results = record.corner_model(run_folder(tmp_path), "tt")
+    assert results["tc_loop"]["loop_gain"] == complex(2.0, -135.0)
+    assert results["outputs"]["zout_ohm"] == complex(8e5, -1e5)
+    assert stages_.span_v == 0.7
+
+
+def test_record_takes_corner_rows_of_thd_only(tmp_path):
+    assert record.transistor_thd(run_folder(tmp_path, thd={"tt": 0.063, "ff_hot": 0.076})) == {"tt": 0.063,
+                                                                                              "ff_hot": 0.076}
+
+
+def test_record_names_missing_corners(tmp_path):
+    run = run_folder(tmp_path, thd={"tt": 0.063})
+    (run / "spec" / "model" / "ss_hot").mkdir()
+    (run / "spec" / "model" / "ss_hot" / "command.log").write_text("model: corner ss_hot: the sweep failed\n")
+    folder = run / "spec" / "model" / "ff_cold"
+    folder.mkdir()
+    (folder / "model.json").write_text(json.dumps({"blocks": {"tc_stage": {"rin_ohm": 11e3}}}))
+    with pytest.raises(record.RecordError, match="model.json is missing \\(model: corner ss_hot: the sweep failed\\)"):
+        record.corner_model(run, "ss_hot")
+    with pytest.raises(record.RecordError, match="no distortion block"):
+        record.corner_model(run, "ff_cold")
+
+    table = tmp_path / "distortion.md"
+    status = record.main(["--run", str(run), "--commit", "abc1234", "--table", str(table),
+                          "--images", str(tmp_path / "img")])
+    text = table.read_text()
+    assert status == 1
+    assert "of commit abc1234" in text
+    assert "- ss_hot: no model, because spec/model/ss_hot/model.json is missing" in text
+    assert "- ff_cold: no model, because" in text
+    assert "| tt | 0.063 |" in text
+    assert (tmp_path / "img" / "thd_amplitude.png").is_file() and (tmp_path / "img" / "thd_frequency.png").is_file()
+
+
+def test_record_without_values_says_so(tmp_path):
+    run = run_folder(tmp_path)
+    (run / "spec" / "values.csv").unlink()
+    table = tmp_path / "distortion.md"
+    assert record.main(["--run", str(run), "--commit", "abc1234", "--table", str(table),
+                        "--images", str(tmp_path / "img")]) == 1
+    assert "The transistors' figures are missing: spec/values.csv is missing." in table.read_text()
