@@ -127,8 +127,9 @@ def document(command, run, commit, models, missing, transistors, transistor_prob
              "It is written again on every run, so edit the script and not this file.", "",
              "The model gives the THD of the differential output current from the static curves of the two "
              "stages, which the model bench sweeps on one macro copy at each corner, and from the block figures "
-             "of the same run. Its only frequency-dependent term is the current of the vf nodes, which the "
-             "FVF must take through M1 and which therefore reaches the current of M5 and the mirror.", "",
+             "of the same run. Its frequency-dependent terms are the charge current of the vf nodes, which the "
+             "FVF must take through M1 and which therefore reaches the current of M5 and the mirror, and the "
+             "share of each harmonic that Zout leaves to the load. The first sets the THD.", "",
              "## Model", "",
              "The bench sweeps the differential input vd from 0 to +span and down to -span with the outputs and "
              "the servo's inputs held at vcm (1.32 V), so that the currents out of the held outputs are the "
