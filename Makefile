@@ -104,3 +104,11 @@ record-population:
 	    --trim-run "$(or $(TRIM_RUN),$(RUN),build/signoff/waidrive)" \
 	    $(if $(COMMIT),--commit $(COMMIT)) $(if $(TRIM_COMMIT),--trim-commit $(TRIM_COMMIT)) \
 	    --command "make $@$(if $(RUN), RUN=$(RUN))$(if $(TRIM_RUN), TRIM_RUN=$(TRIM_RUN))"
+
+# THD OF THE MODEL, outside CI, written to doc/distortion.md and doc/img/thd_*.png
+# Reads the model bench's model.json at every corner of a signoff run folder, and the row thd of
+# the same run beside it. COMMIT names the run's commit where the clone has moved on since.
+.PHONY: record-thd
+record-thd: RUN ?= build/signoff/waidrive
+record-thd:
+	$(PYTHON) runs/distortion.py --run "$(RUN)" $(if $(COMMIT),--commit "$(COMMIT)") --command "make $@"
