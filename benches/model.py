@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "runs"))
@@ -15,9 +17,16 @@ from waidrive.measure import MeasureError, tian_loop_gain  # noqa: E402
 from waidrive.model import (BLOCKING_F, FREQUENCY_HZ, LOAD_OHM, ModelError, error_pct,  # noqa: E402
                             transconductance)
 from waidrive.ngshared import FALLBACK, NgspiceError, shared  # noqa: E402
+from waidrive.post import DataError, read_raw_ascii  # noqa: E402
+from waidrive.spectra import (NOISE_HZ, ZOUT_HZ, SpectraError, distance_pct, fit_noise, fit_output,  # noqa: E402
+                              interpolate, noise_blocks, sweep_index, transistor_zout)
 
 RESISTOR_HALVES = ("xrinp", "xrinn")
-COPIES = ("ratio", "gm", "zout", "tian_v", "tian_i")
+COPIES = ("ratio", "gm", "zout", "servo", "tian_v", "tian_i")
+
+# One sweep at one operating point; 10 points a decade from 0.8 Hz hold 80 kHz exactly
+SWEEP = "ac dec 10 0.8 8meg"
+NOISE_SWEEP = "noise v(isense) vsp dec 2 1k 1meg 1"
 NODESET = ".nodeset v({copy}.outp)=1.32 v({copy}.outn)=1.32"
 
 # The macro's pins, as the benches wire them
@@ -134,10 +143,10 @@ def deck(header, netlist, root):
     ac_input = ["VSP sp 0 dc 1.2 ac 0.5", "VSN sn 0 dc 1.2 ac 0.5 180", "RSP sp vinp 1k", "RSN sn vinn 1k"]
     load = [f"CBP outp lp {BLOCKING_F:g}", f"CBN outn ln {BLOCKING_F:g}", f"RL lp ln {LOAD_OHM:g}",
             "RLP lp 0 1g", "RLN ln 0 1g"]
-    closed = ["VCM cm_drv cm_load 0", "VA1 a1_drv a1_load 0", "VSERVOP outp servo_p 0", "VSERVON outn servo_n 0",
-              "VSF sf_drv sf_load 0"]
+    closed = ["VCM cm_drv cm_load 0", "VA1 a1_drv a1_load 0", "VSF sf_drv sf_load 0"]
+    servo_closed = ["VSERVOP outp servo_p 0", "VSERVON outn servo_n 0"]
 
-    lines = ["waidrive model: block figures and Gm of the macro at 80 kHz",
+    lines = ["waidrive model: block figures and Gm of the macro from 0.8 Hz to 8 MHz",
              f'.include "{header}"',
              f'.include "{netlist}"',
              f'.include "{root / "circuit" / "waidrive.spice"}"',
@@ -160,13 +169,23 @@ def deck(header, netlist, root):
     lines += copy("model_gm", [*ac_input, f"XDUT {PINS} vdd 0 waidrive", *load], supply, pins)
 
     # OUTPUT IMPEDANCE
-    lines += copy("model_zout", [*held_input, f"XDUT {PINS} vdd 0 waidrive",
+    # The macro as it is, wired through the loop pins like the servo copy
+    lines += copy("model_zout", [*held_input, *loops, *closed, *servo_closed, "VF vf_drv vf_load 0",
                                  "ITP 0 outp dc 0 ac 1", "ITN 0 outn dc 0 ac 1 180"], supply, pins)
+
+    # SERVO ADMITTANCE
+    # The servo acts on the outputs only through the core, so its part of the output admittance is
+    # the output current per volt at its inputs, read with the outputs held at ac ground. The 1 F
+    # holds are open at dc, so this copy rests on the same operating point as the others.
+    lines += copy("model_servo", [*held_input, *loops, *closed, "VF vf_drv vf_load 0",
+                                  "VSERVOP servo_p outp dc 0 ac 0.5", "VSERVON servo_n outn dc 0 ac 0.5 180",
+                                  "VOUTP outp heldp 0", "VOUTN outn heldn 0",
+                                  "CHELDP heldp 0 1", "CHELDN heldn 0 1"], supply, pins)
 
     # LOOP GAIN
     # Tian's two injections go to two copies at one operating point, so that one sweep gives both
     for name, probe_volts, probe_amps in (("model_tian_v", 1, 0), ("model_tian_i", 0, 1)):
-        lines += copy(name, [*held_input, *loops, *load, *closed,
+        lines += copy(name, [*held_input, *loops, *load, *closed, *servo_closed,
                              f"VPROBE vf_drv vf_load dc 0 ac {probe_volts}",
                              f"IPROBE 0 vf_load dc 0 ac {probe_amps}"], supply, pins)
 
@@ -183,49 +202,82 @@ def deck(header, netlist, root):
     return lines + [".end"]
 
 
+def noise_deck(header, netlist, root):
+    benches = root / "benches"
+    return ["waidrive model: output current noise density into 2 kOhm from 1 kHz to 1 MHz",
+            f'.include "{header}"',
+            f'.include "{netlist}"',
+            f'.include "{root / "circuit" / "waidrive.spice"}"',
+            *[line for line in (benches / "supply.inc").read_text().splitlines() if line.strip()],
+            *(benches / "code_zero.inc").read_text().splitlines(),
+            "VSP sp 0 dc 1.2 ac 0.5", "VSN sn 0 dc 1.2 ac 0.5 180", "RSP sp vinp 1k", "RSN sn vinn 1k",
+            f"XDUT {PINS} vdd 0 waidrive",
+            f"CBP outp lp {BLOCKING_F:g}", f"CBN outn ln {BLOCKING_F:g}",
+            f"RL lp lm {LOAD_OHM:g} noisy=0", "VSENSE lm ln 0",
+            "RLP lp 0 1g noisy=0", "RLN ln 0 1g noisy=0",
+            "HSENSE isense 0 VSENSE 1",
+            ".nodeset v(outp)=1.32 v(outn)=1.32",
+            ".end"]
+
+
 def quotient(numerator, denominator, what):
-    if denominator == 0:
+    if numpy.any(denominator == 0):
         raise BenchError(f"{what}: the divisor is zero")
     return numerator / denominator
 
 
-def current(ngspice, copy_name, source):
-    return point(ngspice, f"v.x{copy_name}.{source}#branch")
-
-
-def point(ngspice, name):
-    values = ngspice.vector(name)
-    if values.size != 1:
-        raise BenchError(f"{name} has {values.size} points, not one at {FREQUENCY_HZ:g} Hz")
-    value = complex(values[0])
-    if not math.isfinite(abs(value)):
-        raise BenchError(f"{name} is {value}")
-    return value
+def sweep(ngspice, name, points=None):
+    values = numpy.asarray(ngspice.vector(name), dtype=complex)
+    if points is not None and values.size != points:
+        raise BenchError(f"{name} has {values.size} points, not the sweep's {points}")
+    if not numpy.all(numpy.isfinite(values)):
+        raise BenchError(f"{name} is not finite over the sweep")
+    return values
 
 
 def measure(ngspice):
-    """Block figures and the transistors' Gm from the one sweep."""
-    ratio_p = quotient(current(ngspice, "ratio", "voutp"), current(ngspice, "ratio", "vm5"), "k_p, current of M5")
-    ratio_n = quotient(current(ngspice, "ratio", "voutn"), current(ngspice, "ratio", "vm6"), "k_n, current of M6")
+    """Block figures at 80 kHz, the transistors' Gm there, and every figure over the sweep."""
+    frequency = sweep(ngspice, "frequency").real
+    try:
+        at = sweep_index(frequency, FREQUENCY_HZ)
+    except SpectraError as error:
+        raise BenchError(str(error)) from None
 
-    drive = point(ngspice, "vrinn#branch") - point(ngspice, "vrinp#branch")
-    rin = quotient(point(ngspice, "rinp") - point(ngspice, "rinn"), drive / 2, "rin_ohm, current of the halves")
+    def vector(name):
+        return sweep(ngspice, name, frequency.size)
+
+    def branch(copy_name, source):
+        return vector(f"v.x{copy_name}.{source}#branch")
+
+    ratio_p = quotient(branch("ratio", "voutp"), branch("ratio", "vm5"), "k_p, current of M5")
+    ratio_n = quotient(branch("ratio", "voutn"), branch("ratio", "vm6"), "k_n, current of M6")
+
+    drive = vector("vrinn#branch") - vector("vrinp#branch")
+    rin = quotient(vector("rinp") - vector("rinn"), drive / 2, "rin_ohm, current of the halves")
 
     try:
-        loop_gain = complex(tian_loop_gain(
-            [point(ngspice, "xtian_v.vf_load")], [current(ngspice, "tian_v", "vprobe")],
-            [point(ngspice, "xtian_i.vf_load")], [current(ngspice, "tian_i", "vprobe")], node="minus")[0])
+        loop_gain = numpy.asarray(tian_loop_gain(
+            vector("xtian_v.vf_load"), branch("tian_v", "vprobe"),
+            vector("xtian_i.vf_load"), branch("tian_i", "vprobe"), node="minus"), dtype=complex)
     except MeasureError as error:
         raise BenchError(f"loop gain: {error}") from None
 
-    zout = point(ngspice, "xzout.outp") - point(ngspice, "xzout.outn")
+    zout = vector("xzout.outp") - vector("xzout.outn")
 
-    load_current = (point(ngspice, "xgm.lp") - point(ngspice, "xgm.ln")) / LOAD_OHM
-    gm = quotient(load_current, point(ngspice, "xgm.vinp") - point(ngspice, "xgm.vinn"), "Gm, input voltage")
+    # Current into the outputs per volt at the servo's inputs. VSERVOP and VSERVON hang from the
+    # outputs, so VOUTP and VOUTN carry the current of the servo's inputs as well.
+    sense = vector("xservo.servo_p") - vector("xservo.servo_n")
+    into_outputs = (branch("servo", "voutn") - branch("servo", "voutp")) / 2
+    servo = quotient(into_outputs, sense, "servo admittance, voltage at its inputs")
 
-    results = {"tc_stage": {"rin_ohm": rin}, "out_stage": {"k_p": ratio_p, "k_n": ratio_n},
-               "tc_loop": {"loop_gain": loop_gain}, "outputs": {"zout_ohm": zout}}
-    return results, gm
+    load_current = (vector("xgm.lp") - vector("xgm.ln")) / LOAD_OHM
+    gm = quotient(load_current, vector("xgm.vinp") - vector("xgm.vinn"), "Gm, input voltage")
+
+    results = {"tc_stage": {"rin_ohm": rin[at]}, "out_stage": {"k_p": ratio_p[at], "k_n": ratio_n[at]},
+               "tc_loop": {"loop_gain": loop_gain[at]}, "outputs": {"zout_ohm": zout[at]}}
+    sweeps = {"frequency_hz": frequency, "loop_gain": loop_gain, "zout_ohm": zout, "servo_s": servo,
+              "gm_s": gm}
+    return results, gm[at], sweeps
 
 
 def encoded(results):
@@ -234,6 +286,55 @@ def encoded(results):
         number = complex(number)
         return [number.real, number.imag] if number.imag else number.real
     return {block: {name: value(number) for name, number in figures.items()} for block, figures in results.items()}
+
+
+def encoded_sweeps(sweeps):
+    """Sweeps as JSON, a complex one as its real and imaginary parts."""
+    record = {}
+    for name, values in sweeps.items():
+        values = numpy.asarray(values)
+        if numpy.iscomplexobj(values):
+            record[name] = {"real": values.real.tolist(), "imag": values.imag.tolist()}
+        else:
+            record[name] = values.tolist()
+    return record
+
+
+def checked(ngspice, what, temperature):
+    """Refuse an analysis whose operating point fell back to a transient or ran at another temperature."""
+    fallback = [line for line in ngspice.output if FALLBACK in line.lower()]
+    if fallback:
+        raise BenchError(f"an operating point fell back to a transient ({fallback[0].strip()}), "
+                         "and every figure rests on it")
+    analysed = [float(value) for value in re.findall(r"TEMP = (\S+)", "\n".join(ngspice.output))]
+    if not analysed:
+        raise BenchError(f"ngspice gave no temperature for the {what}")
+    if any(abs(value - temperature) > 0.01 for value in analysed):
+        raise BenchError(f"the {what} ran at {analysed[0]:g} C, not {temperature:g} C")
+
+
+def run_noise(ngspice, folder, header, netlist, temperature):
+    """Each block's share of the load current noise, from one .noise analysis on one copy."""
+    lines = noise_deck(header, netlist, ROOT)
+    (folder / "model_noise.sp").write_text("\n".join(lines) + "\n")
+    ngspice.load(lines)
+    ngspice.analysis(NOISE_SWEEP)
+    checked(ngspice, "noise analysis", temperature)
+
+    # The noise analysis leaves its integrated plot current, and the densities in the one before it
+    integrated = ngspice.plot()
+    match = re.fullmatch(r"noise(\d+)", integrated)
+    if not match or int(match.group(1)) < 2:
+        raise BenchError(f"the noise analysis left plot {integrated}, not an integrated noise plot")
+    raw = folder / "model_noise.raw"
+    ngspice.command(f"setplot noise{int(match.group(1)) - 1}")
+    ngspice.command("set filetype=ascii")
+    ngspice.command(f"write {raw} all")
+    ngspice.command("set filetype=binary")
+    try:
+        return noise_blocks(read_raw_ascii(raw))
+    except (DataError, OSError) as error:
+        raise BenchError(f"{raw.name}: {error}") from None
 
 
 def main():
@@ -260,38 +361,37 @@ def main():
         return 1
     (folder / "model.sp").write_text("\n".join(lines) + "\n")
 
+    # SWEEP
     os.chdir(ROOT)
     started = time.process_time()
     ngspice = shared()
     try:
         ngspice.load_osdi()
         ngspice.load(lines)
-        ngspice.analysis(f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}")
-        # Every copy rests on the one operating point, so a fallback anywhere voids them all
-        fallback = [line for line in ngspice.output if FALLBACK in line.lower()]
-        if fallback:
-            raise BenchError(f"an operating point fell back to a transient ({fallback[0].strip()}), "
-                             "and every figure rests on it")
-        analysed = [float(value) for value in re.findall(r"TEMP = (\S+)", "\n".join(ngspice.output))]
-        if not analysed:
-            raise BenchError("ngspice gave no temperature for the sweep")
-        if any(abs(value - temperature) > 0.01 for value in analysed):
-            raise BenchError(f"the sweep ran at {analysed[0]:g} C, not {temperature:g} C")
-        results, gm_transistors = measure(ngspice)
+        ngspice.analysis(SWEEP)
+        checked(ngspice, "sweep", temperature)
+        results, gm_transistors, sweeps = measure(ngspice)
         gm = transconductance(results)
         error = error_pct(gm.gm_s, gm_transistors)
-    except (NgspiceError, BenchError, ModelError) as error:
+        output = fit_output(sweeps)
+        zout_transistors = transistor_zout(sweeps, ZOUT_HZ)
+    except (NgspiceError, BenchError, ModelError, SpectraError) as error:
         print(f"model: corner {corner}: {error}", file=sys.stderr)
+        (folder / "model.ngspice.log").write_text("\n".join(ngspice.output) + "\n")
+        return 1
+    seconds = time.process_time() - started
+
+    # NOISE
+    started = time.process_time()
+    try:
+        shares = run_noise(ngspice, folder, header, netlist, temperature)
+        noise = fit_noise(shares, interpolate(sweeps["frequency_hz"], sweeps["zout_ohm"], shares.frequency), output)
+    except (NgspiceError, BenchError, SpectraError) as error:
+        print(f"model: corner {corner}: noise: {error}", file=sys.stderr)
         return 1
     finally:
         (folder / "model.ngspice.log").write_text("\n".join(ngspice.output) + "\n")
-    seconds = time.process_time() - started
-
-    # BLOCK FIGURES
-    # for the records outside CI, which run the model again from them
-    record = {"corner": corner, "temperature": temperature, "frequency_hz": FREQUENCY_HZ,
-              "blocks": encoded(results), "gm_transistors_s": [gm_transistors.real, gm_transistors.imag]}
-    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+    noise_seconds = time.process_time() - started
 
     print(f"gm_error_pct = {error:.6g}")
     print(f"gm_model_us = {abs(gm.gm_s) * 1e6:.6g}")
@@ -304,7 +404,32 @@ def main():
     print(f"model: corner {corner}: K {gm.ratio.real:.4f}{gm.ratio.imag:+.4f}j, T {abs(gm.loop_gain):.1f} at "
           f"{math.degrees(math.atan2(gm.loop_gain.imag, gm.loop_gain.real)):.1f} deg, "
           f"loop share {abs(gm.loop_share):.5f}, load share {abs(gm.load_share):.5f}, "
-          f"{seconds:.1f} CPU s", file=sys.stderr)
+          f"sweep of {sweeps['frequency_hz'].size} points {seconds:.1f} CPU s", file=sys.stderr)
+
+    zout_model = output.zout(ZOUT_HZ)
+    print(f"zout_model_kohm = {abs(zout_model) / 1e3:.6g}")
+    print(f"zout_transistors_kohm = {abs(zout_transistors) / 1e3:.6g}")
+    print(f"zout_error_pct = {distance_pct(zout_model, zout_transistors):.6g}")
+    print(f"servo_gdc_model_us = {output.admittance(1.0).real * 1e6:.6g}")
+    print(f"servo_own_gdc_us = {output.servo.gdc_s * 1e6:.6g}")
+    print(f"servo_corner_hz = {output.servo.corner_hz:.6g}")
+
+    model_pa = noise.density(NOISE_HZ) * 1e12
+    transistors_pa = shares.total_at(NOISE_HZ) * 1e12
+    print(f"noise_model_pa = {model_pa:.6g}")
+    print(f"noise_transistors_pa = {transistors_pa:.6g}")
+    print(f"noise_error_pct = {100 * abs(model_pa - transistors_pa) / transistors_pa:.6g}")
+    for block, share in shares.at(NOISE_HZ).items():
+        print(f"noise_{block}_pa = {share * 1e12:.6g}")
+    print(f"model: corner {corner}: noise analysis {noise_seconds:.1f} CPU s", file=sys.stderr)
+
+    # BLOCK FIGURES
+    # for the records outside CI, which run the model again from them
+    record = {"corner": corner, "temperature": temperature, "frequency_hz": FREQUENCY_HZ,
+              "blocks": encoded(results), "gm_transistors_s": [gm_transistors.real, gm_transistors.imag],
+              "sweeps": encoded_sweeps(sweeps), "noise": shares.encoded(),
+              "cpu_s": {"sweep": round(seconds, 1), "noise": round(noise_seconds, 1)}}
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
     return 0
 
 

@@ -1,0 +1,248 @@
+import json
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from waidrive.model import load_impedance
+from waidrive.post import read_raw_ascii
+from waidrive.spectra import (Output, Servo, Shares, SpectraError, fit_noise, fit_output, fit_servo,
+                              distance_pct, fit_white_flicker, interpolate, noise_blocks, read_sweeps, rss, sweep_index)
+
+CASES = Path(__file__).resolve().parent / "cases"
+FREQUENCY = 0.8 * 10 ** (numpy.arange(71) / 10)    # ac dec 10 0.8 8meg
+NOISE_FREQUENCY = 1e3 * 10 ** (numpy.arange(7) / 2)    # dec 2 1k 1meg
+
+
+def output(g_s=1e-7, c_f=2e-12, servo=Servo(20e-6, 1e3, 40e3)):
+    return Output(g_s, c_f, servo)
+
+
+def sweeps(model=None, frequency=FREQUENCY):
+    """Sweeps of an output that is exactly the model, as the bench would record them."""
+    model = model or output()
+    zout = model.zout(frequency)
+    return {"frequency_hz": frequency, "loop_gain": 100 / (1 + 1j * frequency / 1e3), "zout_ohm": zout,
+            "servo_s": model.servo.admittance(frequency), "gm_s": numpy.full(frequency.size, 1e-3 + 0j)}
+
+
+def recorded(values):
+    """Sweeps as model.json holds them."""
+    record = {}
+    for name, array in values.items():
+        array = numpy.asarray(array)
+        record[name] = ({"real": array.real.tolist(), "imag": array.imag.tolist()} if numpy.iscomplexobj(array)
+                        else array.tolist())
+    return json.loads(json.dumps(record))
+
+
+# KNOWN ANSWERS
+
+def test_pure_rc_gives_its_zout():
+    # 1 MOhm in parallel with 1 pF at 159.155 kHz, where wRC is 1: Zout = R / (1 + j)
+    rc = Output(1e-6, 1e-12, Servo(0.0, 1.0))
+    frequency = 1 / (2 * math.pi * 1e-6)
+    assert rc.zout(frequency) == pytest.approx(1e6 / (1 + 1j), rel=1e-12)
+    assert abs(rc.zout(frequency)) == pytest.approx(707.107e3, rel=1e-6)
+
+
+def test_servo_adds_its_conductance_at_dc():
+    model = output(g_s=1e-7, c_f=0, servo=Servo(20e-6, 1e3))
+    assert model.admittance(1e-3) == pytest.approx(20.1e-6, rel=1e-6)
+    assert model.servo.admittance(1e3) == pytest.approx(20e-6 / (1 + 1j))
+
+
+def test_noise_adds_in_power():
+    assert rss(3, 4) == 5
+    assert rss(3e-12, 4e-12) == pytest.approx(5e-12)
+
+
+def test_sweep_holds_80_khz_and_8_mhz():
+    assert FREQUENCY[50] == pytest.approx(80e3, rel=1e-12)
+    assert sweep_index(FREQUENCY, 80e3) == 50
+    assert sweep_index(FREQUENCY, 8e6) == 70
+    assert sweep_index(NOISE_FREQUENCY, 100e3) == 4
+
+
+def test_sweep_without_the_point_fails():
+    with pytest.raises(SpectraError, match="no point at 100000 Hz"):
+        sweep_index(FREQUENCY, 100e3)
+    with pytest.raises(SpectraError, match="no point at 80000 Hz"):
+        sweep_index(FREQUENCY * (1 + 1e-8), 80e3)
+
+
+def test_interpolation_is_exact_on_a_power_law():
+    values = 1e6 / (1j * FREQUENCY)
+    assert interpolate(FREQUENCY, values, 500e3)[0] == pytest.approx(1e6 / (1j * 500e3), rel=1e-9)
+    with pytest.raises(SpectraError, match="outside the sweep"):
+        interpolate(FREQUENCY, values, 10e6)
+    with pytest.raises(SpectraError, match="outside the sweep"):
+        interpolate(FREQUENCY, values, 0.5)
+
+
+def test_fit_returns_output_it_was_made_from():
+    model = output()
+    fitted = fit_output(read_sweeps(recorded(sweeps(model))))
+    assert fitted.g_s == pytest.approx(model.g_s, rel=1e-6)
+    assert fitted.c_f == pytest.approx(model.c_f, rel=1e-6)
+    assert fitted.servo.gdc_s == pytest.approx(20e-6, rel=1e-6)
+    assert fitted.servo.corner_hz == pytest.approx(1e3, rel=1e-6)
+    assert fitted.servo.second_hz == pytest.approx(40e3, rel=1e-4)
+    assert fitted.zout(500e3) == pytest.approx(model.zout(500e3), rel=1e-6)
+
+
+def test_fit_of_one_pole_has_no_second():
+    model = output(servo=Servo(18e-6, 1.1e3))
+    fitted = fit_servo(FREQUENCY, model.servo.admittance(FREQUENCY))
+    assert fitted.gdc_s == pytest.approx(18e-6, rel=1e-6)
+    assert fitted.corner_hz == pytest.approx(1.1e3, rel=1e-6)
+    assert fitted.second_hz > 1e9
+
+
+def test_white_and_flicker_terms_of_a_synthetic_spectrum():
+    white, flicker = 50e-12 ** 2, 50e-12 ** 2 * 20e3    # corner at 20 kHz
+    density = numpy.sqrt(white + flicker / NOISE_FREQUENCY)
+    fitted = fit_white_flicker(NOISE_FREQUENCY, density)
+    assert fitted == pytest.approx((white, flicker, 1.0), rel=1e-9)
+
+
+def test_flicker_exponent_of_a_steeper_spectrum():
+    white, flicker = 2e-12 ** 2, 2e-12 ** 2 * 5e3 ** 1.5
+    density = numpy.sqrt(white + flicker / NOISE_FREQUENCY ** 1.5)
+    assert fit_white_flicker(NOISE_FREQUENCY, density) == pytest.approx((white, flicker, 1.5), rel=1e-9)
+
+
+def test_white_spectrum_has_no_flicker():
+    white, flicker, _ = fit_white_flicker(NOISE_FREQUENCY, numpy.full(NOISE_FREQUENCY.size, 5.8e-12))
+    assert (white, flicker) == pytest.approx((5.8e-12 ** 2, 0), rel=1e-9, abs=1e-40)
+
+
+@pytest.mark.parametrize("density, message", [
+    ([1e-12, 1e-12], "three or more frequencies"),
+    ([1e-12, 0.0, 1e-12], "positive at every frequency"),
+    ([1e-12, math.nan, 1e-12], "positive at every frequency"),
+])
+def test_spectrum_that_cannot_be_fitted(density, message):
+    with pytest.raises(SpectraError, match=message):
+        fit_white_flicker(NOISE_FREQUENCY[:len(density)], density)
+
+
+def test_model_density_is_the_load_share_of_the_blocks():
+    model = output()
+    frequency = NOISE_FREQUENCY
+    shortcircuit = {"tc_stage": numpy.full(frequency.size, 30e-12), "waidrive_core": 40e-12 * numpy.sqrt(1e4 / frequency)}
+    zout = model.zout(frequency)
+    share = abs(zout / (zout + numpy.array([load_impedance(value) for value in frequency])))
+    shares = Shares(frequency, numpy.sqrt(sum(values ** 2 for values in shortcircuit.values())) * share,
+                    {block: values * share for block, values in shortcircuit.items()})
+    noise = fit_noise(shares, zout, model)
+    assert noise.terms["tc_stage"][:2] == pytest.approx((900e-24, 0), abs=1e-30)
+    assert noise.terms["waidrive_core"] == pytest.approx((0, 1600e-24 * 1e4, 1.0), rel=1e-9, abs=1e-30)
+    assert noise.block("tc_stage", 1e4) == pytest.approx(30e-12 * share[2], rel=1e-9)
+    for index, value in enumerate(frequency):
+        assert noise.density(value) == pytest.approx(shares.total[index], rel=1e-9)
+    # 30 and 40 pA/rtHz add to 50 at 10 kHz, less the load's share
+    assert noise.density(1e4) == pytest.approx(50e-12 * share[2], rel=1e-9)
+
+
+# FAULTS THAT THE MODEL MUST SHOW
+
+def test_doubled_or_negated_servo_gdc_is_caught():
+    model = output(servo=Servo(20e-6, 1e3))
+    doubled = output(servo=Servo(40e-6, 1e3))
+    negated = output(servo=Servo(-20e-6, 1e3))
+    assert doubled.admittance(1.0).real == pytest.approx(2 * model.admittance(1.0).real, rel=0.01)
+    assert negated.admittance(1.0).real < 0
+    assert distance_pct(doubled.zout(1.0), model.zout(1.0)) == pytest.approx(50, rel=0.01)
+    assert distance_pct(negated.zout(1.0), model.zout(1.0)) == pytest.approx(200, rel=0.01)
+    with pytest.raises(SpectraError, match="not a positive one"):
+        fit_servo(FREQUENCY, negated.servo.admittance(FREQUENCY))
+
+
+def test_doubled_or_negated_capacitance_is_caught():
+    model = output(servo=Servo(20e-6, 1e3))
+    doubled = output(c_f=4e-12, servo=Servo(20e-6, 1e3))
+    negated = output(c_f=-2e-12, servo=Servo(20e-6, 1e3))
+    assert distance_pct(doubled.zout(500e3), model.zout(500e3)) > 40
+    assert distance_pct(negated.zout(500e3), model.zout(500e3)) > 150
+    given = sweeps(model)
+    given["zout_ohm"] = 1 / (1 / given["zout_ohm"] - 2j * 2 * math.pi * FREQUENCY * model.c_f)
+    with pytest.raises(SpectraError, match="not capacitive"):
+        fit_output(given)
+
+
+def test_distance_of_unequal_values_in_both_orders():
+    assert distance_pct(1.1, 1.0) == pytest.approx(10)
+    assert distance_pct(1.0, 1.1) == pytest.approx(100 / 11)
+    assert distance_pct(-1j, 1j) == pytest.approx(200)
+    with pytest.raises(SpectraError, match="finite and nonzero"):
+        distance_pct(1.0, 0.0)
+
+
+# MISSING AND GARBLED SWEEPS
+
+@pytest.mark.parametrize("name", ["frequency_hz", "loop_gain", "zout_ohm", "servo_s", "gm_s"])
+def test_missing_sweep(name):
+    record = recorded(sweeps())
+    del record[name]
+    with pytest.raises(SpectraError, match=f"no {name}"):
+        read_sweeps(record)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda record: record["zout_ohm"]["real"].pop(), "real parts"),
+    (lambda record: record["servo_s"].pop("imag"), "real and an imaginary part"),
+    (lambda record: record["gm_s"].update(real=["x"] * len(record["gm_s"]["real"])), "not a list of numbers"),
+    (lambda record: record["loop_gain"].update(real=[math.nan] * len(record["loop_gain"]["real"])), "finite"),
+    (lambda record: record.update(frequency_hz=record["frequency_hz"][::-1]), "must rise"),
+    (lambda record: record.update(frequency_hz=record["frequency_hz"][:-1]), "not the 70 of frequency_hz"),
+    (lambda record: record.update(frequency_hz=[value * 1.01 for value in record["frequency_hz"]]), "80000 Hz"),
+])
+def test_garbled_sweep(garble, message):
+    record = recorded(sweeps())
+    garble(record)
+    with pytest.raises(SpectraError, match=message):
+        read_sweeps(record)
+
+
+def test_sweeps_that_are_not_a_table():
+    with pytest.raises(SpectraError, match="not a table"):
+        read_sweeps([1, 2, 3])
+
+
+# NOISE GENERATORS BY BLOCK
+
+def test_generators_by_block():
+    vectors = read_raw_ascii(CASES / "spectra_noise_parts.raw")
+    shares = noise_blocks(vectors)
+    at = shares.at(1e5)
+    assert at["tc_stage"] == pytest.approx(math.sqrt(3e-11 ** 2 + 1e-11 ** 2))
+    assert at["waidrive_core"] == pytest.approx(4e-11)
+    assert at["trim_dac"] == pytest.approx(math.sqrt(2) * 1e-12)
+    assert at["input"] == pytest.approx(math.sqrt(2) * 4e-12)
+    assert at["references"] == pytest.approx(1e-13)
+    assert at["dc_servo"] == pytest.approx(2e-12)
+    assert at["bias"] == 0
+    assert shares.total_at(1e5) == pytest.approx(rss(*at.values()))
+
+
+def test_generator_outside_every_block_fails():
+    vectors = read_raw_ascii(CASES / "spectra_noise_parts.raw")
+    vectors = [(name.replace("xservo", "xmystery"), values) for name, values in vectors]
+    with pytest.raises(SpectraError, match="lies in no known block"):
+        noise_blocks(vectors)
+
+
+def test_blocks_that_miss_the_total_fail():
+    vectors = read_raw_ascii(CASES / "spectra_noise_parts.raw")
+    vectors = [(name, values) for name, values in vectors if "xcore" not in name]
+    with pytest.raises(SpectraError, match="not the total"):
+        noise_blocks(vectors)
+
+
+def test_noise_without_total_fails():
+    vectors = [(name, values) for name, values in read_raw_ascii(CASES / "spectra_noise_parts.raw")
+               if name != "onoise_spectrum"]
+    with pytest.raises(SpectraError, match="no onoise_spectrum"):
+        noise_blocks(vectors)
