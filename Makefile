@@ -94,3 +94,13 @@ headroom:
 JOBS ?= 4
 mismatch drift:
 	$(PYTHON) runs/mismatch.py $@ -j $(JOBS) --command "make $@"
+
+# OUTPUT SPECTRA, outside CI, written to doc/spectra.md, doc/img/zout.png and doc/img/noise.png
+# The model's Zout and output noise at every corner from the model bench's records in RUN, beside
+# the transistors'. COMMIT is that of the run, by default the HEAD of the clone that holds RUN.
+.PHONY: record-spectra
+record-spectra: RUN ?= build/signoff/waidrive
+record-spectra: RUN_COMMAND ?= signoff run signoff/waidrive.toml
+record-spectra:
+	$(PYTHON) runs/spectra.py --run "$(RUN)" --commit "$(COMMIT)" --run-command "$(RUN_COMMAND)" \
+	    --command "make $@ RUN=$(RUN)"

@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import math
 from pathlib import Path
@@ -7,10 +8,12 @@ import pytest
 
 from waidrive.model import load_impedance
 from waidrive.post import read_raw_ascii
-from waidrive.spectra import (Output, Servo, Shares, SpectraError, fit_noise, fit_output, fit_servo,
-                              distance_pct, fit_white_flicker, interpolate, noise_blocks, read_sweeps, rss, sweep_index)
+from waidrive.spectra import (BLOCKS, Output, Servo, Shares, SpectraError, corner_model, distance_pct, fit_noise,
+                              fit_output, fit_servo, fit_white_flicker, interpolate, noise_blocks, read_shares,
+                              read_sweeps, rss, sweep_index)
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 FREQUENCY = 0.8 * 10 ** (numpy.arange(71) / 10)    # ac dec 10 0.8 8meg
 NOISE_FREQUENCY = 1e3 * 10 ** (numpy.arange(7) / 2)    # dec 2 1k 1meg
 
@@ -246,3 +249,113 @@ def test_noise_without_total_fails():
                if name != "onoise_spectrum"]
     with pytest.raises(SpectraError, match="no onoise_spectrum"):
         noise_blocks(vectors)
+
+
+# MODEL RECORDS
+
+def model_record(model=None):
+    """A model.json whose sweeps and noise shares come from a known output and known blocks."""
+    model = model or output()
+    shortcircuit = {block: numpy.zeros(NOISE_FREQUENCY.size) for block in BLOCKS}
+    shortcircuit["tc_stage"] = numpy.sqrt(30e-12 ** 2 * (1 + 1e5 / NOISE_FREQUENCY))
+    shortcircuit["input"] = numpy.full(NOISE_FREQUENCY.size, 5.8e-12)
+    zout = model.zout(NOISE_FREQUENCY)
+    share = abs(zout / (zout + numpy.array([load_impedance(value) for value in NOISE_FREQUENCY])))
+    blocks = {block: (values * share).tolist() for block, values in shortcircuit.items()}
+    total = numpy.sqrt(sum(numpy.asarray(values) ** 2 for values in blocks.values()))
+    return {"corner": "tt", "sweeps": recorded(sweeps(model)),
+            "noise": {"frequency_hz": NOISE_FREQUENCY.tolist(), "total_a": total.tolist(), "blocks_a": blocks}}
+
+
+def test_corner_model_from_its_record():
+    corner = corner_model(json.loads(json.dumps(model_record())))
+    assert corner.output.c_f == pytest.approx(2e-12, rel=1e-6)
+    assert corner.noise.density(1e5) == pytest.approx(corner.shares.total_at(1e5), rel=1e-6)
+    assert corner.noise.density(1e5) == pytest.approx(rss(30e-12 * math.sqrt(2), 5.8e-12), rel=2e-3)
+
+
+@pytest.mark.parametrize("name", ["sweeps", "noise"])
+def test_record_written_before_the_spectra(name):
+    record = model_record()
+    del record[name]
+    with pytest.raises(SpectraError, match=f"no {name}, so it was written before"):
+        corner_model(record)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda noise: noise["blocks_a"].pop("dc_servo"), "must name the blocks"),
+    (lambda noise: noise["blocks_a"]["tc_stage"].pop(), "tc_stage is not one density"),
+    (lambda noise: noise.update(total_a=[value * 1.01 for value in noise["total_a"]]), "do not add up"),
+    (lambda noise: noise.pop("total_a"), "no total_a"),
+    (lambda noise: noise.update(frequency_hz=noise["frequency_hz"][::-1]), "three or more, rising"),
+])
+def test_garbled_noise_shares(garble, message):
+    record = model_record()
+    garble(record["noise"])
+    with pytest.raises(SpectraError, match=message):
+        read_shares(record["noise"])
+
+
+# RECORD OF A RUN
+
+RECORD_SPEC = importlib.util.spec_from_file_location("spectra_record", ROOT / "runs" / "spectra.py")
+record_script = importlib.util.module_from_spec(RECORD_SPEC)
+RECORD_SPEC.loader.exec_module(record_script)
+
+
+def run_folder(tmp_path, corners=("tt",)):
+    for corner in corners:
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "model.json").write_text(json.dumps(model_record()))
+    return tmp_path
+
+
+def test_record_lists_missing_corners_with_their_cause(tmp_path):
+    run = run_folder(tmp_path)
+    failed = tmp_path / "spec" / "model" / "ss_hot"
+    failed.mkdir()
+    (failed / "command.log").write_text("model: corner ss_hot: an operating point fell back to a transient\n")
+    assert not isinstance(record_script.load_corner(run, "tt"), str)
+    assert "fell back to a transient" in record_script.load_corner(run, "ss_hot")
+    assert "did not run at ff_hot" in record_script.load_corner(run, "ff_hot")
+
+
+def test_record_refuses_a_record_without_sweeps(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model.json").write_text(json.dumps({"corner": "tt", "blocks": {}}))
+    assert "written before the spectra" in record_script.load_corner(tmp_path, "tt")
+    (folder / "model.json").write_text("{")
+    assert "is not JSON" in record_script.load_corner(tmp_path, "tt")
+
+
+def test_record_reads_ci_rows_and_refuses_garbled_ones(tmp_path):
+    (tmp_path / "spec").mkdir()
+    values = tmp_path / "spec" / "values.csv"
+    values.write_text((CASES / "spectra_values.csv").read_text())
+    found, problem = record_script.ci_values(tmp_path)
+    assert problem is None
+    assert found["noise", "tt"] == pytest.approx(52.353702128)
+    assert found["servo_gdc", "ss_hot"] == pytest.approx(18.162746472)
+    assert ("zout", "ss_hot") not in found
+    values.write_text(values.read_text().replace("569.52698235", "lots"))
+    with pytest.raises(record_script.RecordError, match="row zout at tt is not a number"):
+        record_script.ci_values(tmp_path)
+    assert record_script.ci_values(tmp_path / "none")[1].endswith("values.csv is missing")
+
+
+def test_record_writes_table_and_plots_and_fails_on_a_missing_corner(tmp_path):
+    run = run_folder(tmp_path / "run", ("tt", "ff_hot"))
+    table = tmp_path / "spectra.md"
+    status = record_script.main(["--run", str(run), "--commit", "abc1234", "--table", str(table),
+                                 "--images", str(tmp_path / "img")])
+    assert status == 1
+    text = table.read_text()
+    assert "on commit abc1234" in text
+    assert "- ss_cold: the model bench did not run at ss_cold" in text
+    expected = corner_model(model_record()).noise.density(1e5) * 1e12
+    assert f"| tt | {expected:.4g} | {expected:.4g} | missing |" in text
+    assert "- CI rows noise, zout and servo_gdc: " in text and "values.csv is missing" in text
+    assert (tmp_path / "img" / "zout.png").stat().st_size > 1000
+    assert (tmp_path / "img" / "noise.png").stat().st_size > 1000

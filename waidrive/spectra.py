@@ -1,4 +1,3 @@
-import cmath
 import math
 import re
 from collections.abc import Mapping
@@ -151,7 +150,7 @@ def fit_servo(frequency, servo_s, points=SERVO_FIT_HZ, second=True):
     columns = numpy.column_stack([(1j * f) ** power for power in range(order + 1)])
     coefficients = numpy.linalg.lstsq(columns, inverse, rcond=None)[0].real
     if not coefficients[0] > 0:
-        raise SpectraError(f"the servo's conductance at dc fits to {1 / coefficients[0]:.3g} S, not a positive one")
+        raise SpectraError(f"the servo's resistance at dc fits to {coefficients[0]:.3g} Ohm, not a positive one")
     gdc = 1 / coefficients[0]
     if order == 2 and coefficients[2] > 0 and coefficients[1] ** 2 > 4 * coefficients[0] * coefficients[2]:
         # 1/f1 + 1/f2 = a1/a0 and 1/(f1 f2) = a2/a0
@@ -203,6 +202,51 @@ class Shares:
     def encoded(self):
         return {"frequency_hz": self.frequency.tolist(), "total_a": self.total.tolist(),
                 "blocks_a": {block: values.tolist() for block, values in self.blocks.items()}}
+
+
+def read_shares(record):
+    """The noise shares of a model record (its "noise" entry), checked."""
+    if not isinstance(record, Mapping):
+        raise SpectraError("the noise shares are not a table")
+    for name in ("frequency_hz", "total_a", "blocks_a"):
+        if name not in record:
+            raise SpectraError(f"the noise shares have no {name}")
+    frequency = _values(record, "frequency_hz")
+    total = _values(record, "total_a")
+    if not isinstance(record["blocks_a"], Mapping) or set(record["blocks_a"]) != set(BLOCKS):
+        raise SpectraError(f"the noise shares must name the blocks {', '.join(BLOCKS)}")
+    blocks = {block: _values(record["blocks_a"], block) for block in BLOCKS}
+    if numpy.iscomplexobj(frequency) or not numpy.all(numpy.diff(frequency) > 0) or frequency.size < 3:
+        raise SpectraError("the noise frequencies must be three or more, rising")
+    for name, values in (("total_a", total), *blocks.items()):
+        if values.shape != frequency.shape or numpy.iscomplexobj(values) or numpy.any(values < 0):
+            raise SpectraError(f"noise share {name} is not one density at each of {frequency.size} frequencies")
+    summed = numpy.sqrt(sum(values ** 2 for values in blocks.values()))
+    if not numpy.allclose(summed, total, rtol=SUM_REL, atol=0):
+        raise SpectraError("the noise shares of the blocks do not add up to the total")
+    return Shares(frequency, total, blocks)
+
+
+@dataclass(frozen=True)
+class Corner:
+    sweeps: dict
+    output: Output
+    shares: Shares
+    noise: "Noise"
+
+
+def corner_model(record):
+    """The model of one corner, fitted again from the sweeps and noise shares of its model record."""
+    if not isinstance(record, Mapping):
+        raise SpectraError("the model record is not a table")
+    for name in ("sweeps", "noise"):
+        if name not in record:
+            raise SpectraError(f"the model record has no {name}, so it was written before the spectra were")
+    sweeps = read_sweeps(record["sweeps"])
+    output = fit_output(sweeps)
+    shares = read_shares(record["noise"])
+    zout = interpolate(sweeps["frequency_hz"], sweeps["zout_ohm"], shares.frequency)
+    return Corner(sweeps, output, shares, fit_noise(shares, zout, output))
 
 
 def block_of(generator):
