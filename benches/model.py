@@ -27,6 +27,7 @@ COPIES = ("ratio", "gm", "zout", "servo", "tian_v", "tian_i")
 # One sweep at one operating point; 10 points a decade from 0.8 Hz hold 80 kHz exactly
 SWEEP = "ac dec 10 0.8 8meg"
 NOISE_SWEEP = "noise v(isense) vsp dec 2 1k 1meg 1"
+SERVO_HZ = 1.0    # where Re(1/Zout) is the dc conductance of the servo and the rest, as the row servo_gdc reads it
 NODESET = ".nodeset v({copy}.outp)=1.32 v({copy}.outn)=1.32"
 
 # The macro's pins, as the benches wire them
@@ -337,6 +338,36 @@ def run_noise(ngspice, folder, header, netlist, temperature):
         raise BenchError(f"{raw.name}: {error}") from None
 
 
+def output_figures(sweeps):
+    """The output model and its figures against the transistors' sweep."""
+    output = fit_output(sweeps)
+    zout_model = output.zout(ZOUT_HZ)
+    zout_transistors = transistor_zout(sweeps, ZOUT_HZ)
+    gdc_model = output.admittance(SERVO_HZ).real
+    gdc_transistors = (1 / transistor_zout(sweeps, SERVO_HZ)).real
+    return output, {
+        "zout_model_kohm": abs(zout_model) / 1e3,
+        "zout_transistors_kohm": abs(zout_transistors) / 1e3,
+        "zout_error_pct": distance_pct(zout_model, zout_transistors),
+        "servo_gdc_model_us": gdc_model * 1e6,
+        "servo_gdc_transistors_us": gdc_transistors * 1e6,
+        "servo_gdc_error_pct": distance_pct(gdc_model, gdc_transistors),
+        "servo_own_gdc_us": output.servo.gdc_s * 1e6,
+        "servo_corner_hz": output.servo.corner_hz,
+    }
+
+
+def noise_figures(shares, sweeps, output):
+    """The noise model's density and the analysis's at 100 kHz, and each block's share there."""
+    noise = fit_noise(shares, interpolate(sweeps["frequency_hz"], sweeps["zout_ohm"], shares.frequency), output)
+    model_pa = noise.density(NOISE_HZ) * 1e12
+    transistors_pa = shares.total_at(NOISE_HZ) * 1e12
+    figures = {"noise_model_pa": model_pa, "noise_transistors_pa": transistors_pa,
+               "noise_error_pct": distance_pct(model_pa, transistors_pa)}
+    figures.update({f"noise_{block}_pa": share * 1e12 for block, share in shares.at(NOISE_HZ).items()})
+    return figures
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     header = Path(environment("SIGNOFF_HEADER")).resolve()
@@ -373,25 +404,13 @@ def main():
         results, gm_transistors, sweeps = measure(ngspice)
         gm = transconductance(results)
         error = error_pct(gm.gm_s, gm_transistors)
-        output = fit_output(sweeps)
-        zout_transistors = transistor_zout(sweeps, ZOUT_HZ)
+        output, spectra = output_figures(sweeps)
     except (NgspiceError, BenchError, ModelError, SpectraError) as error:
         print(f"model: corner {corner}: {error}", file=sys.stderr)
-        (folder / "model.ngspice.log").write_text("\n".join(ngspice.output) + "\n")
-        return 1
-    seconds = time.process_time() - started
-
-    # NOISE
-    started = time.process_time()
-    try:
-        shares = run_noise(ngspice, folder, header, netlist, temperature)
-        noise = fit_noise(shares, interpolate(sweeps["frequency_hz"], sweeps["zout_ohm"], shares.frequency), output)
-    except (NgspiceError, BenchError, SpectraError) as error:
-        print(f"model: corner {corner}: noise: {error}", file=sys.stderr)
         return 1
     finally:
         (folder / "model.ngspice.log").write_text("\n".join(ngspice.output) + "\n")
-    noise_seconds = time.process_time() - started
+    seconds = time.process_time() - started
 
     print(f"gm_error_pct = {error:.6g}")
     print(f"gm_model_us = {abs(gm.gm_s) * 1e6:.6g}")
@@ -401,26 +420,26 @@ def main():
     print(f"rin_ohm = {abs(gm.rin_ohm):.6g}")
     print(f"loop_gain_mag = {abs(gm.loop_gain):.6g}")
     print(f"zout_kohm = {abs(gm.zout_ohm) / 1e3:.6g}")
+    for name, value in spectra.items():
+        print(f"{name} = {value:.6g}")
     print(f"model: corner {corner}: K {gm.ratio.real:.4f}{gm.ratio.imag:+.4f}j, T {abs(gm.loop_gain):.1f} at "
           f"{math.degrees(math.atan2(gm.loop_gain.imag, gm.loop_gain.real)):.1f} deg, "
           f"loop share {abs(gm.loop_share):.5f}, load share {abs(gm.load_share):.5f}, "
           f"sweep of {sweeps['frequency_hz'].size} points {seconds:.1f} CPU s", file=sys.stderr)
 
-    zout_model = output.zout(ZOUT_HZ)
-    print(f"zout_model_kohm = {abs(zout_model) / 1e3:.6g}")
-    print(f"zout_transistors_kohm = {abs(zout_transistors) / 1e3:.6g}")
-    print(f"zout_error_pct = {distance_pct(zout_model, zout_transistors):.6g}")
-    print(f"servo_gdc_model_us = {output.admittance(1.0).real * 1e6:.6g}")
-    print(f"servo_own_gdc_us = {output.servo.gdc_s * 1e6:.6g}")
-    print(f"servo_corner_hz = {output.servo.corner_hz:.6g}")
-
-    model_pa = noise.density(NOISE_HZ) * 1e12
-    transistors_pa = shares.total_at(NOISE_HZ) * 1e12
-    print(f"noise_model_pa = {model_pa:.6g}")
-    print(f"noise_transistors_pa = {transistors_pa:.6g}")
-    print(f"noise_error_pct = {100 * abs(model_pa - transistors_pa) / transistors_pa:.6g}")
-    for block, share in shares.at(NOISE_HZ).items():
-        print(f"noise_{block}_pa = {share * 1e12:.6g}")
+    # NOISE
+    started = time.process_time()
+    try:
+        shares = run_noise(ngspice, folder, header, netlist, temperature)
+        figures = noise_figures(shares, sweeps, output)
+    except (NgspiceError, BenchError, SpectraError) as error:
+        print(f"model: corner {corner}: noise: {error}", file=sys.stderr)
+        return 1
+    finally:
+        (folder / "model.ngspice.log").write_text("\n".join(ngspice.output) + "\n")
+    noise_seconds = time.process_time() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     print(f"model: corner {corner}: noise analysis {noise_seconds:.1f} CPU s", file=sys.stderr)
 
     # BLOCK FIGURES

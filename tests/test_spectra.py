@@ -359,3 +359,92 @@ def test_record_writes_table_and_plots_and_fails_on_a_missing_corner(tmp_path):
     assert "- CI rows noise, zout and servo_gdc: " in text and "values.csv is missing" in text
     assert (tmp_path / "img" / "zout.png").stat().st_size > 1000
     assert (tmp_path / "img" / "noise.png").stat().st_size > 1000
+
+
+# BENCH MEASUREMENT
+
+BENCH_SPEC = importlib.util.spec_from_file_location("model_bench_spectra", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(BENCH_SPEC)
+BENCH_SPEC.loader.exec_module(bench)
+
+
+class Sweep:
+    """Vectors of a made-up ac sweep, as the bench reads them from ngspice."""
+
+    def __init__(self, frequency=FREQUENCY, servo_s=20e-6, zout_ohm=50e3):
+        ones = numpy.ones(frequency.size, dtype=complex)
+        self.vectors = {
+            "frequency": frequency + 0j,
+            "v.xratio.voutp#branch": 11 * ones, "v.xratio.vm5#branch": ones,
+            "v.xratio.voutn#branch": -11 * ones, "v.xratio.vm6#branch": -ones,
+            "vrinn#branch": 0.5 / 5.5e3 * ones, "vrinp#branch": -0.5 / 5.5e3 * ones,
+            "rinp": 0.5 * ones, "rinn": -0.5 * ones,
+            "xtian_v.vf_load": 0.5 * ones, "v.xtian_v.vprobe#branch": 0 * ones,
+            "xtian_i.vf_load": 0 * ones, "v.xtian_i.vprobe#branch": -0.5 * ones,
+            "xzout.outp": zout_ohm / 2 * ones, "xzout.outn": -zout_ohm / 2 * ones,
+            # 0.5 V a side at the servo's inputs; VOUTP carries the current out of the macro
+            "xservo.servo_p": 0.5 * ones, "xservo.servo_n": -0.5 * ones,
+            "v.xservo.voutp#branch": -servo_s * ones, "v.xservo.voutn#branch": servo_s * ones,
+            "xgm.lp": ones, "xgm.ln": -ones, "xgm.vinp": 0.5 * ones, "xgm.vinn": -0.5 * ones,
+        }
+
+    def vector(self, name):
+        return self.vectors[name]
+
+
+def test_bench_reads_the_servo_admittance_with_its_sign():
+    results, gm, sweeps = bench.measure(Sweep())
+    assert sweeps["servo_s"] == pytest.approx(numpy.full(FREQUENCY.size, 20e-6))
+    assert sweeps["zout_ohm"] == pytest.approx(numpy.full(FREQUENCY.size, 50e3))
+    assert results["out_stage"]["k_p"] == pytest.approx(11)
+    assert results["tc_stage"]["rin_ohm"] == pytest.approx(11e3)
+    assert gm == pytest.approx(1e-3)
+    assert sweeps["frequency_hz"][50] == pytest.approx(80e3)
+    _, _, negative = bench.measure(Sweep(servo_s=-20e-6))
+    assert negative["servo_s"] == pytest.approx(numpy.full(FREQUENCY.size, -20e-6))
+
+
+def test_bench_sweep_without_80_khz_fails():
+    with pytest.raises(bench.BenchError, match="no point at 80000 Hz"):
+        bench.measure(Sweep(frequency=FREQUENCY * 1.01))
+
+
+def test_bench_vector_of_another_length_fails():
+    sweep = Sweep()
+    sweep.vectors["xzout.outn"] = sweep.vectors["xzout.outn"][:-1]
+    with pytest.raises(bench.BenchError, match="xzout.outn has 70 points, not the sweep's 71"):
+        bench.measure(sweep)
+
+
+def test_bench_refuses_a_garbled_vector():
+    sweep = Sweep()
+    sweep.vectors["v.xservo.voutp#branch"] = sweep.vectors["v.xservo.voutp#branch"] * math.nan
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.measure(sweep)
+
+
+def test_bench_decks_wire_the_servo_copies():
+    lines = bench.deck(Path("/header.spice"), Path("/cells.spice"), ROOT)
+    servo = lines[lines.index(".subckt model_servo vdd"):lines.index(".ends model_servo")]
+    assert "VSERVOP servo_p outp dc 0 ac 0.5" in servo and "VSERVON servo_n outn dc 0 ac 0.5 180" in servo
+    assert "CHELDP heldp 0 1" in servo and not any(line.startswith("ITP") for line in servo)
+    zout = lines[lines.index(".subckt model_zout vdd"):lines.index(".ends model_zout")]
+    assert "VSERVOP outp servo_p 0" in zout and "VF vf_drv vf_load 0" in zout
+    noise = bench.noise_deck(Path("/header.spice"), Path("/cells.spice"), ROOT)
+    assert "RL lp lm 2000 noisy=0" in noise and "HSENSE isense 0 VSENSE 1" in noise
+    assert bench.SWEEP == "ac dec 10 0.8 8meg" and bench.NOISE_SWEEP.startswith("noise v(isense) vsp dec 2 1k 1meg")
+
+
+def test_bench_figures_of_a_known_output():
+    model = output()
+    fitted, figures = bench.output_figures(read_sweeps(recorded(sweeps(model))))
+    assert figures["servo_gdc_model_us"] == pytest.approx(20.1, rel=1e-4)
+    assert figures["servo_gdc_transistors_us"] == pytest.approx(20.1, rel=1e-4)
+    assert figures["servo_own_gdc_us"] == pytest.approx(20, rel=1e-6)
+    assert figures["zout_model_kohm"] == pytest.approx(abs(model.zout(500e3)) / 1e3, rel=1e-6)
+    assert figures["zout_error_pct"] < 0.1
+    record = model_record(model)
+    noise = bench.noise_figures(read_shares(record["noise"]), read_sweeps(record["sweeps"]), fitted)
+    assert noise["noise_model_pa"] == pytest.approx(noise["noise_transistors_pa"], rel=1e-3)
+    assert noise["noise_error_pct"] < 0.1
+    assert noise["noise_input_pa"] == pytest.approx(5.8 * abs(model.zout(1e5) / (model.zout(1e5) + load_impedance(1e5))))
