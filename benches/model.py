@@ -24,7 +24,7 @@ from waidrive.spectra import (NOISE_HZ, ZOUT_HZ, SpectraError, distance_pct, fit
 RESISTOR_HALVES = ("xrinp", "xrinn")
 COPIES = ("ratio", "gm", "zout", "servo", "tian_v", "tian_i")
 
-# One sweep at one operating point; 10 points a decade from 0.8 Hz hold 80 kHz exactly
+# One sweep at one operating point. Ten points a decade from 0.8 Hz hold 80 kHz and 8 MHz.
 SWEEP = "ac dec 10 0.8 8meg"
 NOISE_SWEEP = "noise v(isense) vsp dec 2 1k 1meg 1"
 SERVO_HZ = 1.0    # where Re(1/Zout) is the dc conductance of the servo and the rest, as the row servo_gdc reads it
@@ -237,7 +237,7 @@ def sweep(ngspice, name, points=None):
 
 
 def measure(ngspice):
-    """Block figures at 80 kHz, the transistors' Gm there, and every figure over the sweep."""
+    """Block figures at 80 kHz, the transistors' Gm there, and the sweeps."""
     frequency = sweep(ngspice, "frequency").real
     try:
         at = sweep_index(frequency, FREQUENCY_HZ)

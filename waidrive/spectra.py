@@ -175,7 +175,7 @@ def distance_pct(model, transistors):
 
 
 def fit_output(sweeps):
-    """G_o and C_o from the 80 kHz point, less the servo, and the servo's own fit."""
+    """G_o and C_o from the 80 kHz point, less the servo, and the servo's fit."""
     frequency = sweeps["frequency_hz"]
     at = sweep_index(frequency, FREQUENCY_HZ)
     rest = 1 / sweeps["zout_ohm"][at] - sweeps["servo_s"][at]
@@ -306,7 +306,7 @@ EXPONENTS = numpy.round(numpy.arange(0.5, 2.5001, 0.005), 3)    # of the flicker
 def _terms(frequency, power, exponent):
     """White power and flicker coefficient for one exponent, neither negative, and their relative misfit.
 
-    Each point is weighted by its own power, so that the fit holds in relative terms over three decades.
+    Each point is weighted by its power, so that the fit holds in relative terms over three decades.
     """
     columns = numpy.column_stack([numpy.ones_like(frequency), frequency ** -exponent]) / power[:, None]
     target = numpy.ones_like(power)
@@ -360,7 +360,7 @@ class Noise:
 def fit_noise(shares, zout_transistors, output):
     """White and flicker terms of each block's short-circuit current, from its share of the load current.
 
-    The transistors' own Zout at each noise frequency takes the shares back to the short circuit.
+    The transistors' Zout at each noise frequency takes the shares back to the short circuit.
     """
     zout = numpy.asarray(zout_transistors, dtype=complex)
     if zout.shape != shares.frequency.shape:
