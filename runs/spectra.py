@@ -64,6 +64,10 @@ def load_corner(run, corner):
     if not folder.is_dir():
         return f"the model bench did not run at {corner} ({folder} is missing)"
     if not path.is_file():
+        log = folder / "command.log"
+        if log.is_file() and "gm_error_pct =" in log.read_text(errors="replace"):
+            return (f"{path.relative_to(run)} is missing, though the bench printed its figures, so the run was "
+                    "made by a model bench that did not record its sweeps")
         return f"{path.relative_to(run)} is missing, and {log_cause(folder)}"
     try:
         record = json.loads(path.read_text())
@@ -274,7 +278,21 @@ def plain(axes):
     axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
 
 
+def empty(path, options, commit, title):
+    """A plot that says that the run has no corner to draw."""
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    axes.set_axis_off()
+    axes.set_title(title, fontsize=10)
+    axes.text(0.5, 0.5, "No corner of the run has a model record; doc/spectra.md lists the causes.",
+              ha="center", va="center", fontsize=9)
+    footnote(figure, options, commit)
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot_zout(path, options, commit, models, values):
+    if all(isinstance(model, str) for model in models.values()):
+        return empty(path, options, commit, "Differential output impedance, model and transistors")
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     grid = numpy.logspace(math.log10(ZOUT_RANGE[0]), math.log10(ZOUT_RANGE[1]), 200)
     for corner in CORNERS:
@@ -302,6 +320,8 @@ def plot_zout(path, options, commit, models, values):
 
 
 def plot_noise(path, options, commit, models, values):
+    if all(isinstance(model, str) for model in models.values()):
+        return empty(path, options, commit, "Output current noise into 2 kOhm, model and transistors")
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     grid = numpy.logspace(math.log10(NOISE_RANGE[0]), math.log10(NOISE_RANGE[1]), 200)
     for corner in CORNERS:

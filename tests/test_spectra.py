@@ -448,3 +448,16 @@ def test_bench_figures_of_a_known_output():
     assert noise["noise_model_pa"] == pytest.approx(noise["noise_transistors_pa"], rel=1e-3)
     assert noise["noise_error_pct"] < 0.1
     assert noise["noise_input_pa"] == pytest.approx(5.8 * abs(model.zout(1e5) / (model.zout(1e5) + load_impedance(1e5))))
+
+
+def test_record_of_a_run_without_model_records(tmp_path):
+    folder = tmp_path / "run" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("gm_error_pct = 0.122886\nzout_kohm = 822.215\n")
+    table = tmp_path / "spectra.md"
+    status = record_script.main(["--run", str(tmp_path / "run"), "--commit", "abc1234", "--table", str(table),
+                                 "--images", str(tmp_path / "img")])
+    assert status == 1
+    assert "- tt: spec/model/tt/model.json is missing, though the bench printed its figures" in table.read_text()
+    assert "- ff_hot: the model bench did not run at ff_hot" in table.read_text()
+    assert (tmp_path / "img" / "noise.png").is_file() and (tmp_path / "img" / "zout.png").is_file()
