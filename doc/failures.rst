@@ -443,3 +443,50 @@ machine, which ran 26583a8 in 2635 s against 2001 s for the CI run of that submi
 "Extracted core too slow for CI"); a run here of every bench at tt with it fell back to a
 transient operating point in pm_buffer, pm_follower, pm_tc and gm_load, and moved pm_buffer's
 margin from 68.7 to 132.7 degrees.
+
+Model: constant vf capacitance reads the THD 32% high
+-----------------------------------------------------
+
+The first THD model took the vf node as one capacitance, fixed from the loop gain at 80 kHz, and
+added its charge current to the static curves of both stages. Against the thd row it read 0.083%
+at tt where the transistors give 0.063%, and +32 to +34% at every corner.
+
+Cause: two terms were wrong. The gate capacitance of M5, M7 and the replica falls from 7.4 pF at
+rest to 5.5 pF at the low-current end of the swing, so the third harmonic of the charge current is
+smaller than a fixed capacitance gives. And the single-sided probe ends the error on the held xn
+through Rin, whereas the signal ends it on rmid through Rin / 2, which scales the differential
+share by 1 + 2 / (gm1 Rin) (1.28 at tt) rather than the probe's 1.14.
+
+Fix: the dc sweep saves cgg of every device gated by vfp or vfn and gm of M1 and M2, the vf
+capacitance follows the swept gate charge, and the differential share has its own gain. The model
+now reads 2.3 to 5.3% above the transistors. Most of what is left is in phase with the
+fundamental, from the static curves, which the 80 kHz transient shows smaller than dc does.
+
+Model: the DAC's weights from copies or a dc sweep
+--------------------------------------------------
+
+The first DAC deck of the model bench held 22 copies of the DAC on the bias block, one a code, in
+one operating point. It fell back to a transient even at tt (110 s). A dc sweep of the code pins
+on one DAC a sign needed gmin stepping at every point and fell back at ss_hot and ss_cold, which
+failed the whole model bench there.
+
+Cause: each code pin's inverter and keeper have two states near the switching point, so a sweep
+or a cold start of many of them at once finds no path to a solution.
+
+Fix: one DAC a sign, an operating point at code 0, then a transient that steps each bit alone and
+full scale, 20 us a code, with a current counted only once it moved less than 0.1 nA over the
+last 2 us of its step. It takes 6 to 7 CPU s a corner and gave the dc sweep's values where that
+converged.
+
+Model: the servo's part of Zout through 0 V sources at its inputs
+-----------------------------------------------------------------
+
+The model's Zout took the servo's admittance from 0 V sources between the outputs and the servo's
+inputs. Those carry only the gate current of the servo's followers, since the servo acts on the
+outputs through xp, xn and the mirror.
+
+Fix: a sixth copy in the sweep holds the outputs at ac ground by 1 F and drives the servo's
+inputs, and its output current per volt is the servo's admittance. Its dc part matches the servo
+bench's servo_only_gdc to five digits at every corner. A white and 1/f fit of each block's noise
+did not hold either, so each block is fitted as W + F / f^a (a from 1.01 for tc_stage to 1.53 for
+the servo).
