@@ -470,8 +470,8 @@ one operating point. It fell back to a transient even at tt (110 s). A dc sweep 
 on one DAC a sign needed gmin stepping at every point and fell back at ss_hot and ss_cold, which
 failed the whole model bench there.
 
-Cause: each code pin's inverter and keeper have two states near the switching point, so a sweep
-or a cold start of many of them at once finds no path to a solution.
+Cause: not traced. The fallbacks were not examined further, since a stepped transient from one
+converged operating point avoids them.
 
 Fix: one DAC a sign, an operating point at code 0, then a transient that steps each bit alone and
 full scale, 20 us a code, with a current counted only once it moved less than 0.1 nA over the
