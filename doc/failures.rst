@@ -470,8 +470,10 @@ one operating point. It fell back to a transient even at tt (110 s). A dc sweep 
 on one DAC a sign needed gmin stepping at every point and fell back at ss_hot and ss_cold, which
 failed the whole model bench there.
 
-Cause: not traced. The fallbacks were not examined further, since a stepped transient from one
-converged operating point avoids them.
+Cause: at the slow corners the pass devices give the code pins a weak high, which leaves each
+keeper to decide its state, and many pins deciding at once give the solver no clear path. This
+was read from where the runs failed, not traced device by device, since a stepped transient from
+one converged operating point avoids it.
 
 Fix: one DAC a sign, an operating point at code 0, then a transient that steps each bit alone and
 full scale, 20 us a code, with a current counted only once it moved less than 0.1 nA over the
