@@ -314,7 +314,7 @@ def plot_zout(path, options, commit, models, values):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     footnote(figure, options, commit)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.savefig(path)
     plt.close(figure)
 
@@ -342,7 +342,7 @@ def plot_noise(path, options, commit, models, values):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     footnote(figure, options, commit)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.savefig(path)
     plt.close(figure)
 
