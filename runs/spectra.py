@@ -290,6 +290,19 @@ def empty(path, options, commit, title):
     plt.close(figure)
 
 
+def finish(figure, axes, ylabel, title, path, options, commit):
+    axes.set_xlabel("frequency, Hz")
+    axes.set_ylabel(ylabel)
+    plain(axes)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    footnote(figure, options, commit)
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot_zout(path, options, commit, models, values):
     if all(isinstance(model, str) for model in models.values()):
         return empty(path, options, commit, "Differential output impedance, model and transistors")
@@ -307,16 +320,7 @@ def plot_zout(path, options, commit, models, values):
                     markersize=2.5, markerfacecolor="none")
         if ("zout", corner) in values:
             axes.loglog([ZOUT_HZ], [values["zout", corner]], "x", color=colour, markersize=7)
-    axes.set_xlabel("frequency, Hz")
-    axes.set_ylabel("|Zout|, kOhm")
-    plain(axes)
-    axes.set_title("Differential output impedance, model and transistors", fontsize=10)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
-    footnote(figure, options, commit)
-    figure.tight_layout(rect=(0, 0.1, 1, 1))
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axes, "|Zout|, kOhm", "Differential output impedance, model and transistors", path, options, commit)
 
 
 def plot_noise(path, options, commit, models, values):
@@ -335,16 +339,7 @@ def plot_noise(path, options, commit, models, values):
                     markerfacecolor="none")
         if ("noise", corner) in values:
             axes.loglog([NOISE_HZ], [values["noise", corner]], "x", color=colour, markersize=7)
-    axes.set_xlabel("frequency, Hz")
-    axes.set_ylabel("output current noise, pA/rtHz")
-    plain(axes)
-    axes.set_title("Output current noise into 2 kOhm, model and transistors", fontsize=10)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
-    footnote(figure, options, commit)
-    figure.tight_layout(rect=(0, 0.1, 1, 1))
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axes, "output current noise, pA/rtHz", "Output current noise into 2 kOhm, model and transistors", path, options, commit)
 
 
 def main(argv=None):
