@@ -452,21 +452,10 @@ def main():
     for name, value in curves.figures.items():
         print(f"{name} = {value:.6g}")
 
-    # TRIM DAC
-    import model_dac
-    try:
-        dac = model_dac.measure(ngspice, header, netlist, ROOT, folder, temperature)
-    except (NgspiceError, model_dac.DacError) as error:
-        print(f"model: corner {corner}: trim DAC: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(model_dac.printed(dac)))
-    print(f"model: corner {corner}: trim DAC deck {dac['cpu_s']:.1f} CPU s", file=sys.stderr)
-
     # BLOCK FIGURES
     # for the records outside CI, which run the model again from them
     blocks = encoded(results)
     blocks["distortion"] = curves.block
-    blocks["trim_dac"] = dac
     record = {"corner": corner, "temperature": temperature, "frequency_hz": FREQUENCY_HZ,
               "blocks": blocks, "gm_transistors_s": [gm_transistors.real, gm_transistors.imag],
               "sweeps": encoded_sweeps(sweeps), "noise": shares.encoded(),

@@ -1,8 +1,17 @@
+import json
+import os
+import sys
 import time
+from pathlib import Path
 
 import numpy
 
-from waidrive.trim import COARSE_A, FINE_A, FINE_PER_COARSE, PIN_NAMES
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from waidrive.ngshared import NgspiceError, shared  # noqa: E402
+from waidrive.offset import Dac, OffsetError  # noqa: E402
+from waidrive.trim import COARSE_A, FINE_A, FINE_PER_COARSE, PIN_NAMES  # noqa: E402
 
 HOLD_V = 1.32       # outputs' operating point
 PIN_OHM = 1e3       # code pins as benches/code_zero.inc drives them
@@ -151,3 +160,49 @@ def printed(result):
     lines.append(f"dac_dnl_lsb = {abs(result['dnl_fine'][worst]):.6g}")
     return lines
 
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"model_dac: ${name} is not set, so this runs only under signoff")
+    return value
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    temperature = float(environment("SIGNOFF_TEMP"))
+    for path in (header, netlist):
+        if not path.is_file():
+            print(f"model_dac: corner {corner}: {path} is missing", file=sys.stderr)
+            return 1
+
+    # Both DACs would draw their own mismatch, so the weights would not be one sample's
+    if os.environ.get("SIGNOFF_SEED"):
+        print(f"model_dac: corner {corner}: runs without mismatch only, not at seed {os.environ['SIGNOFF_SEED']}",
+              file=sys.stderr)
+        return 1
+
+    os.chdir(ROOT)
+    ngspice = shared()
+    try:
+        ngspice.load_osdi()
+        dac = measure(ngspice, header, netlist, ROOT, folder, temperature)
+        model = Dac.from_block(dac, "trim_dac")
+    except (NgspiceError, DacError, OffsetError) as error:
+        print(f"model_dac: corner {corner}: {error}", file=sys.stderr)
+        return 1
+
+    # The model's range is the current at the full code from the sum of the bits' weights
+    print("\n".join(printed(dac)))
+    print(f"dac_range_model_ua = {model.full_scale_a * 1e6:.6g}")
+    print(f"model_dac: corner {corner}: trim DAC deck {dac['cpu_s']:.1f} CPU s", file=sys.stderr)
+    record = {"corner": corner, "temperature": temperature, "blocks": {"trim_dac": dac}}
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -31,10 +31,11 @@ MODEL_FIGURES = (("k_p", "K, p half"), ("k_n", "K, n half"), ("rin_ohm", "Rin (O
                  ("noise_input_pa", "Noise share of the input resistors (pA/rtHz)"),
                  ("noise_dc_servo_pa", "Noise share of dc_servo (pA/rtHz)"),
                  ("dac_coarse_ua", "DAC coarse step (uA)"), ("dac_fine_na", "DAC fine step (nA)"),
-                 ("dac_full_scale_ua", "DAC full scale (uA)"), ("dac_dnl_lsb", "DAC largest bit DNL (fine steps)"))
+                 ("dac_full_scale_ua", "DAC full scale, transistors (uA)"), ("dac_range_model_ua", "DAC range, model (uA)"),
+                 ("dac_dnl_lsb", "DAC largest bit DNL (fine steps)"))
 BESIDE_BENCHES = ("thd", "zout", "servo", "gm_load", "pm_tc", "pm_cm", "pm_cm_trim", "pm_buffer", "pm_follower", "pm_servo")
 EXTRACTED = re.compile(r"(?m)^\* \S+, extracted by Magic")
-MODEL_BENCH = "model"   # its figures are the model's, from block runs on the netlist its folder names
+MODEL_BENCHES = ("model", "model_dac")   # their figures are the model's, from block runs on the netlist their folders name
 
 
 class RunError(Exception):
@@ -99,7 +100,7 @@ def read(values_csv):
             folder = values_csv.parent / benches[record["row"]] / re.sub(r"[^\w.+-]", "_", record["where"])
             corner = re.split(r"[\s,]", record["where"])[0]
             kind = netlist(folder / "cells.spice")
-            if benches[record["row"]] == MODEL_BENCH:
+            if benches[record["row"]] in MODEL_BENCHES:
                 kind = f"model, blocks {kind}"
             found[record["row"], corner].append((float(record["value"]), kind))
     return found
@@ -154,18 +155,26 @@ def beside(extracted, schematic):
     return lines
 
 
+def model_bench(name):
+    """The bench that prints a model figure: the DAC's come from model_dac."""
+    return "model_dac" if name.startswith("dac_") else "model"
+
+
 def model_table(spec):
-    """The model's block figures at each corner, as the model bench printed them in its run folders."""
+    """The model's block figures at each corner, as the model benches printed them in their run folders."""
     lines = [["Figure", *CORNERS]]
     printed = {}
     for corner in CORNERS:
-        log = Path(spec) / MODEL_BENCH / corner / "command.log"
-        if not log.is_file():
-            raise RunError(f"{log} is missing")
-        found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text(errors="replace")))
-        missing = [name for name, _ in MODEL_FIGURES if name not in found]
-        if missing:
-            raise RunError(f"{log} lacks {', '.join(missing)}")
+        found = {}
+        for bench in MODEL_BENCHES:
+            log = Path(spec) / bench / corner / "command.log"
+            if not log.is_file():
+                raise RunError(f"{log} is missing")
+            figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text(errors="replace")))
+            missing = [name for name, _ in MODEL_FIGURES if model_bench(name) == bench and name not in figures]
+            if missing:
+                raise RunError(f"{log} lacks {', '.join(missing)}")
+            found.update({name: value for name, value in figures.items() if model_bench(name) == bench})
         printed[corner] = found
     for name, label in MODEL_FIGURES:
         lines.append([label, *(f"{float(printed[corner][name]):.5g}" for corner in CORNERS)])

@@ -44,7 +44,7 @@ def commit_of(folder, given):
 
 
 def read_dac(run, corner):
-    path = run / "spec" / "model" / corner / "model.json"
+    path = run / "spec" / "model_dac" / corner / "model.json"
     if not path.is_file():
         raise RecordError(f"no {path}")
     try:
@@ -53,7 +53,7 @@ def read_dac(run, corner):
         raise RecordError(f"{path} is not JSON: {error}") from None
     block = record.get("blocks", {}).get("trim_dac")
     if block is None:
-        raise RecordError(f"{path} has no trim_dac block, so the model bench ran without the DAC deck")
+        raise RecordError(f"{path} has no trim_dac block, so the model_dac bench did not finish")
     try:
         return Dac.from_block(block, str(path)), block
     except OffsetError as error:
@@ -379,7 +379,7 @@ def plot_drift(path, fits, shifts, stamp):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim over a population of mismatch samples, from the model "
                                                  "bench's model.json and the trim bench's runs.")
-    parser.add_argument("--run", default="build/signoff/waidrive", help="folder with spec/model/CORNER/model.json")
+    parser.add_argument("--run", default="build/signoff/waidrive", help="folder with spec/model_dac/CORNER/model.json")
     parser.add_argument("--trim-run", help="folder with spec/trim/CORNER_sample_N (default: --run)")
     parser.add_argument("--commit", help="commit of --run, where it is not in a git clone")
     parser.add_argument("--trim-commit", help="commit of --trim-run, where it is not in a git clone")

@@ -262,8 +262,8 @@ def test_drift_table_with_a_sample_missing_fails():
 
 def test_record_lists_every_missing_corner(tmp_path):
     run = tmp_path / "run"
-    (run / "spec" / "model" / "tt").mkdir(parents=True)
-    (run / "spec" / "model" / "tt" / "model.json").write_text('{"blocks": {"tc_stage": {}}}')
+    (run / "spec" / "model_dac" / "tt").mkdir(parents=True)
+    (run / "spec" / "model_dac" / "tt" / "model.json").write_text('{"blocks": {"tc_stage": {}}}')
     table = tmp_path / "population.md"
     status = record.main(["--run", str(run), "--commit", "abc1234", "--trim-commit", "abc1234",
                           "--drift", str(CASES / "population_drift.md"), "--table", str(table),

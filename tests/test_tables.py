@@ -152,11 +152,18 @@ def test_a_model_row_says_that_its_figure_is_the_model(tmp_path):
 
 def model_logs(spec, skip=()):
     for corner in tables.CORNERS:
-        folder = spec / "model" / corner
-        folder.mkdir(parents=True)
-        text = "".join(f"{name} = {index + 1}.5\n" for index, (name, _) in enumerate(tables.MODEL_FIGURES)
-                       if name not in skip)
-        (folder / "command.log").write_text(text + f"model: corner {corner}: K 11.0+0.0j\n")
+        for bench in tables.MODEL_BENCHES:
+            folder = spec / bench / corner
+            folder.mkdir(parents=True)
+            text = "".join(f"{name} = {index + 1}.5\n" for index, (name, _) in enumerate(tables.MODEL_FIGURES)
+                           if name not in skip and tables.model_bench(name) == bench)
+            (folder / "command.log").write_text(text + f"{bench}: corner {corner}: done\n")
+
+
+def test_model_table_takes_the_dac_figures_from_model_dac(tmp_path):
+    model_logs(tmp_path, skip=("dac_coarse_ua",))
+    with pytest.raises(tables.RunError, match="model_dac.*lacks dac_coarse_ua"):
+        tables.model_table(tmp_path)
 
 
 def test_model_table_reads_each_corner(tmp_path):

@@ -103,10 +103,10 @@ transconductance, Gm = (K / Rin) T / (1 + T) Zout / (Zout + Zload) in complex nu
 `waidrive/distortion.py` the THD from the static curves of both stages and the charge current of
 the vf nodes, `waidrive/spectra.py` Zout, the servo's conductance and the noise density against
 frequency, and `waidrive/offset.py` the dc current against trim code and the trim over a
-population. The command bench `model` (`benches/model.py`, with `model_distortion.py` and
-`model_dac.py`) measures the block figures at the corner that signoff gives it, on the extracted
-core, in an ac sweep from 0.8 Hz to 8 MHz, a dc sweep of the input, a .noise analysis and a
-stepped transient of the two DACs. It prints the model's figures beside the transistors' of the
+population. The command bench `model` (`benches/model.py`, with `model_distortion.py`) measures the block figures at the corner that signoff gives it, on the extracted
+core, in an ac sweep from 0.8 Hz to 8 MHz, a dc sweep of the input and a .noise analysis, and
+the command bench `model_dac` measures each DAC bit's weight in a stepped transient of the two
+DACs on the bias block. It prints the model's figures beside the transistors' of the
 same analyses and writes the block figures to `model.json` in its run folder.
 
 The locked row model_gm holds the model's Gm within 2% of the macro's at 80 kHz. The project rows
@@ -129,7 +129,8 @@ Planted faults are patches that signoff applies to a copy, each of which must fa
 |---|---|---|
 | `tests/faults/servo_uncrossed.patch` | servo pair's drains on their own side | servo_gdc |
 | `tests/faults/servo_filter_on_followers.patch` | servo filter and trim bypass on the outputs of A1 and A2 | pm_floor_trim |
-| `tests/faults/rin_half_length.patch` | one half of Rin at half its length, a figure of the model | model_gm_value |
+| `tests/faults/rin_half_length.patch` | one half of Rin at half its length | function_typical |
+| `tests/faults/dac_coarse_unit_missing.patch` | c3 of the trim DAC drawn with seven units, a block parameter that the model takes | model_dac_full_scale, the model's trim range |
 | `tests/faults/mirror_unit_outn.patch` | layout: one M7 unit's drain strapped to the outn track | LVS in core.toml |
 | `tests/faults/rdm_parallel.patch` | schematic of the drawn core: Rdm's segments in parallel | LVS in core.toml |
 
