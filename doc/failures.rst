@@ -492,3 +492,22 @@ inputs, and its output current per volt is the servo's admittance. Its dc part m
 bench's servo_only_gdc to five digits at every corner. A white and 1/f fit of each block's noise
 did not hold either, so each block is fitted as W + F / f^a (a from 1.01 for tc_stage to 1.53 for
 the servo).
+
+CI over 30 minutes with the whole model in one bench
+----------------------------------------------------
+
+With the model's THD, spectra and DAC decks in the model bench, CI of 4716a36 (fresh clone, alone)
+took 1876 s: 1513 s of benches and 308 s of faults against 190 s before.
+
+Cause: signoff reruns a planted fault's bench at every corner of its row, two corners at a time,
+and rin_half_length failed model_gm_value, so it reran the whole model bench (86 to 123 s a
+corner, 307 s in all). A full .nodeset of every node from a converged operating point did not
+shorten its operating point (80 s against 67 s cold with noopiter, and 34 s without noopiter but
+0.15 mV away from the cold solution), so the copies could not be made cheaper.
+
+Fix: the DAC's weights are a bench of their own, model_dac (6 to 7 CPU s a corner), and the model's
+planted fault is c3 of the DAC drawn with seven units, which fails model_dac_full_scale on the
+model's trim range. rin_half_length stays, and fails function_typical at tt alone (1.33 mA p-p
+against at most 1.03). Run by hand, the patched DAC read 19.49 to 20.28 uA at four corners and
+stopped on a timestep too small at tt. Edges of 100 ns on the code pins in place of 10 ns stopped
+the unpatched deck at four corners, so the 10 ns edges stay.

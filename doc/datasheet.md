@@ -287,8 +287,9 @@ both commits hold the circuit of this version):
 
 The model (`waidrive/model.py`, `distortion.py`, `spectra.py` and `offset.py`) computes the
 macro's figures from block figures. The model bench (`benches/model.py`) measures these at each
-corner on the same netlists as the other benches, with the core extracted, in four analyses that
-each solve their own operating point:
+corner on the same netlists as the other benches, with the core extracted, in three analyses that
+each solve their own operating point, and the model_dac bench (`benches/model_dac.py`) measures the
+DAC's weights:
 
 | Analysis | What it measures | What the model gives |
 |---|---|---|
@@ -318,8 +319,11 @@ Rows hold each part against the transistors of the same bench, or against the sp
 limit: model_gm (2%, the specification's), model_zout, model_noise and model_servo (5%),
 model_gm_value (850 to 1150 uS), model_thd_value (0.5%), model_dac_full_scale (at least 20.3 uA,
 the range that trim_range allows) and model_dac_dnl (at most 6 fine steps, the overlap of the fine
-range over a coarse unit). The planted fault rin_half_length (one half of Rin drawn at half its
-length) moves the model's Gm to about 1335 uS at tt and fails model_gm_value. At 80 kHz T is 117 to
+range over a coarse unit). The planted fault dac_coarse_unit_missing draws the coarse bit c3 with
+seven units in place of eight, a block parameter that the model takes. Run by hand on commit
+8ffbb5a, the model's range then fell to 19.49 to 20.28 uA at four corners, against at least 20.3,
+and at tt the patched deck stopped on a timestep too small at the full code, which signoff also
+counts as a failed row. At 80 kHz T is 117 to
 145 at about -89 degrees, so T / (1 + T) is within 0.03% of one, and the Gm comparison checks K,
 Rin and the load share rather than the loop. The model's THD at 1 mA p-p and 80 kHz lies 2.3 to
 5.3% above the transistors' at the five corners, its Zout at 500 kHz within 1.3% and its noise at
