@@ -508,6 +508,9 @@ shorten its operating point (80 s against 67 s cold with noopiter, and 34 s with
 Fix: the DAC's weights are a bench of their own, model_dac (6 to 7 CPU s a corner), and the model's
 planted fault is c3 of the DAC drawn with seven units, which fails model_dac_full_scale on the
 model's trim range. rin_half_length stays, and fails function_typical at tt alone (1.33 mA p-p
-against at most 1.03). Run by hand, the patched DAC read 19.49 to 20.28 uA at four corners and
-stopped on a timestep too small at tt. Edges of 100 ns on the code pins in place of 10 ns stopped
-the unpatched deck at four corners, so the 10 ns edges stay.
+against at most 1.03). CI of 8ffbb5a then took 1557 s, but failed: at tt the patched DAC deck
+stopped on a timestep too small at node ibias where all nine pins rise to the full code, and
+signoff counts a run that gives no value as an error, not as a caught fault. Edges of 100 ns on
+the code pins stopped the unpatched deck at four corners, and a largest step of 0.1 us the patched
+one at ss_cold. A first step of 1 ns in place of 10 ns let the patched deck read 19.49 to
+20.28 uA at all five corners, and left the unpatched figures unchanged to five digits.
