@@ -24,7 +24,7 @@ SEGMENT_S = 20e-6   # one code
 EDGE_S = 10e-9
 TAIL_S = 2e-6
 SETTLED_A = 0.1e-9  # a 500th of a fine step
-STEP_S = 1e-9       # a first step of 10 ns stopped the deck with c3 one unit short at tt and ss_cold
+STEP_S = 1e-9       # a first step of 10 ns stopped the deck with c3 one unit short at tt
 MAX_STEP_S = 0.5e-6
 
 
