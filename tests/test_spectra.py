@@ -7,7 +7,6 @@ import numpy
 import pytest
 
 from waidrive.model import load_impedance
-from waidrive.post import read_raw_ascii
 from waidrive.spectra import (BLOCKS, Output, Servo, Shares, SpectraError, corner_model, distance_pct, fit_noise,
                               fit_output, fit_servo, fit_white_flicker, interpolate, noise_blocks, read_shares,
                               read_sweeps, rss, sweep_index)
@@ -216,8 +215,33 @@ def test_sweeps_that_are_not_a_table():
 
 # NOISE GENERATORS BY BLOCK
 
+# Every generator's share as ngspice's noise analysis names it, the same at 10 kHz and 100 kHz
+NOISE_PARTS = (
+    ("inoise_spectrum", 1e-9),
+    ("onoise_spectrum", 5.136156150274250e-11),
+    ("onoise_n.xdut.xloops.xtc.xm1.nsg13_hv_pmos", 3e-11),
+    ("onoise_n.xdut.xloops.xtc.xm1.nsg13_hv_pmos_flicker", 2e-11),
+    ("onoise_n.xdut.xloops.xtc.xm1.nsg13_hv_pmos_idid", 2.2e-11),
+    ("onoise_r.xdut.xloops.xtc.xrinp", 1e-11),
+    ("onoise_r.xdut.xloops.xtc.xrinp_thermal", 1e-11),
+    ("onoise_n.xdut.xloops.xcore.x0.nsg13_hv_nmos", 4e-11),
+    ("onoise_n.xdut.xloops.xcore.x0.nsg13_hv_nmos_idid", 4e-11),
+    ("onoise_n.xdut.xloops.xdacp.xsw1.nsg13_hv_nmos", 1e-12),
+    ("onoise_n.xdut.xloops.xdacn.xsw1.nsg13_hv_nmos", 1e-12),
+    ("onoise_n.xdut.xloops.xservo.xpairp.nsg13_hv_nmos", 2e-12),
+    ("onoise_rsp", 4e-12),
+    ("onoise_rsp_thermal", 4e-12),
+    ("onoise_rsn", 4e-12),
+    ("onoise_rbias", 1e-13),
+)
+
+
+def noise_parts():
+    """The vectors that waidrive.post.read_raw_ascii gives for a noise analysis holding NOISE_PARTS."""
+    return [("frequency", numpy.array([1e4, 1e5]))] + [(name, numpy.full(2, value)) for name, value in NOISE_PARTS]
+
 def test_generators_by_block():
-    vectors = read_raw_ascii(CASES / "spectra_noise_parts.raw")
+    vectors = noise_parts()
     shares = noise_blocks(vectors)
     at = shares.at(1e5)
     assert at["tc_stage"] == pytest.approx(math.sqrt(3e-11 ** 2 + 1e-11 ** 2))
@@ -231,21 +255,21 @@ def test_generators_by_block():
 
 
 def test_generator_outside_every_block_fails():
-    vectors = read_raw_ascii(CASES / "spectra_noise_parts.raw")
+    vectors = noise_parts()
     vectors = [(name.replace("xservo", "xmystery"), values) for name, values in vectors]
     with pytest.raises(SpectraError, match="lies in no known block"):
         noise_blocks(vectors)
 
 
 def test_blocks_that_miss_the_total_fail():
-    vectors = read_raw_ascii(CASES / "spectra_noise_parts.raw")
+    vectors = noise_parts()
     vectors = [(name, values) for name, values in vectors if "xcore" not in name]
     with pytest.raises(SpectraError, match="not the total"):
         noise_blocks(vectors)
 
 
 def test_noise_without_total_fails():
-    vectors = [(name, values) for name, values in read_raw_ascii(CASES / "spectra_noise_parts.raw")
+    vectors = [(name, values) for name, values in noise_parts()
                if name != "onoise_spectrum"]
     with pytest.raises(SpectraError, match="no onoise_spectrum"):
         noise_blocks(vectors)
