@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "runs"))
 
 from spicefiles import SpiceError, number, read_netlist  # noqa: E402
+from waidrive.bench import SetupError, nominal_run  # noqa: E402
 from waidrive.measure import MeasureError, tian_loop_gain  # noqa: E402
 from waidrive.model import (BLOCKING_F, FREQUENCY_HZ, LOAD_OHM, ModelError, error_pct,  # noqa: E402
                             transconductance)
@@ -38,13 +39,6 @@ PINS = ("vinp vinn outp outn vcm ibias "
 
 class BenchError(Exception):
     pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"model: ${name} is not set, so this runs only under signoff")
-    return value
 
 
 def subcircuit(text, name):
@@ -369,21 +363,13 @@ def noise_figures(shares, sweeps, output):
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    temperature = float(environment("SIGNOFF_TEMP"))
-    for path in (header, netlist):
-        if not path.is_file():
-            print(f"model: corner {corner}: {path} is missing", file=sys.stderr)
-            return 1
-
-    # Each copy of the macro would draw its own mismatch, so its figures would not be one sample's
-    if os.environ.get("SIGNOFF_SEED"):
-        print(f"model: corner {corner}: runs without mismatch only, not at seed {os.environ['SIGNOFF_SEED']}",
-              file=sys.stderr)
+    try:
+        run = nominal_run("model")
+    except SetupError as error:
+        print(error, file=sys.stderr)
         return 1
+    folder, header, netlist, corner, temperature = (run.folder, run.header, run.netlist, run.corner,
+                                                    run.temperature)
 
     try:
         lines = deck(header, netlist, ROOT)

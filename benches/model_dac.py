@@ -9,6 +9,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from waidrive.bench import SetupError, nominal_run  # noqa: E402
 from waidrive.ngshared import NgspiceError, shared  # noqa: E402
 from waidrive.offset import Dac, OffsetError  # noqa: E402
 from waidrive.trim import COARSE_A, FINE_A, FINE_PER_COARSE, PIN_NAMES  # noqa: E402
@@ -161,29 +162,14 @@ def printed(result):
     return lines
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"model_dac: ${name} is not set, so this runs only under signoff")
-    return value
-
-
 def main():
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    temperature = float(environment("SIGNOFF_TEMP"))
-    for path in (header, netlist):
-        if not path.is_file():
-            print(f"model_dac: corner {corner}: {path} is missing", file=sys.stderr)
-            return 1
-
-    # Both DACs would draw their own mismatch, so the weights would not be one sample's
-    if os.environ.get("SIGNOFF_SEED"):
-        print(f"model_dac: corner {corner}: runs without mismatch only, not at seed {os.environ['SIGNOFF_SEED']}",
-              file=sys.stderr)
+    try:
+        run = nominal_run("model_dac")
+    except SetupError as error:
+        print(error, file=sys.stderr)
         return 1
+    folder, header, netlist, corner, temperature = (run.folder, run.header, run.netlist, run.corner,
+                                                    run.temperature)
 
     os.chdir(ROOT)
     ngspice = shared()

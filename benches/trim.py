@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy  # noqa: E402
 
+from waidrive.bench import environment  # noqa: E402
 from waidrive.ngshared import FAILURE, FALLBACK, ConvergenceError, NgspiceError, shared  # noqa: E402
 from waidrive.trim import LOAD_OHM, PIN_NAMES, TrimCode, TrimError, trim  # noqa: E402
 
@@ -24,13 +25,6 @@ DRIFT_STEP_S = 100e-9
 DRIFT_MAX_STEP_S = 1e-6  # the same drift figures as at 100 ns, in about two thirds of the time
 DRIFT_TAIL_S = 20e-6
 DRIFT_SETTLED_V = 20e-6
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"trim: ${name} is not set, so this runs only under signoff")
-    return value
 
 
 def deck(header, netlist, macro, circuit):
@@ -219,9 +213,9 @@ def main(argv=None):
     parser.add_argument("--vcm", default="vcm", help="common-mode reference node")
     options = parser.parse_args(argv)
 
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    folder = Path(environment("trim", "SIGNOFF_DIR")).resolve()
+    header = Path(environment("trim", "SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("trim", "SIGNOFF_NETLIST")).resolve()
     sample = f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}"
     macro = (ROOT / options.macro).resolve()
     circuit = (ROOT / options.circuit).resolve()
@@ -236,8 +230,8 @@ def main(argv=None):
     log = open(folder / "trim.log", "w")
     os.chdir(ROOT)
     ngspice = shared()
-    vdd = float(environment("SIGNOFF_VDD"))
-    temperature = float(environment("SIGNOFF_TEMP"))
+    vdd = float(environment("trim", "SIGNOFF_VDD"))
+    temperature = float(environment("trim", "SIGNOFF_TEMP"))
     try:
         ngspice.load_osdi()
     except NgspiceError as error:
