@@ -169,6 +169,12 @@ Review of the first cut
        ``recovery`` bench drives open outputs on 10 pF at full scale for 100 us and must be back
        within 10 mV in 50 us, with under 10 mV p-p at the end. ``make crossings`` runs pm_cm at
        the three crossings.
+   * - R12
+     - Lifted electrodes with full-scale drive at 3.6 V put over 3.3 V from gate to drain on each
+       DAC's source-mirror output cascode.
+     - minor
+     - None; the specification sets no device-voltage limit.
+     - None: ``make stress`` has no overload case.
 
 Review of the dc servo
 ----------------------
