@@ -170,8 +170,8 @@ Review of the first cut
        within 10 mV in 50 us, with under 10 mV p-p at the end. ``make crossings`` runs pm_cm at
        the three crossings.
    * - R12
-     - Lifted electrodes with full-scale drive at 3.6 V put over 3.3 V from gate to drain on each
-       DAC's source-mirror output cascode.
+     - Found later: lifted electrodes, full-scale drive and ff at 3.6 V put over 3.3 V gate to
+       drain on each DAC's source-mirror output cascode.
      - minor
      - None; the specification sets no device-voltage limit.
      - None: ``make stress`` has no overload case.

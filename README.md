@@ -190,7 +190,7 @@ On a fresh machine:
 | `make trimmode` | power-up of the trim fixture after 2 us, 10 us and 1 ms ramps with the trim pin high and low, and the pin's fall at a trimmed code, at every corner and crossing, into `doc/trimmode.md` (outside CI) |
 | `make trimmode-rest FROM=COMMIT` | runs again, whole, the corners that a stopped `make trimmode` on COMMIT left unfinished, and writes the table from both runs (outside CI) |
 | `make trimmode-table FROM=COMMIT RAN=COMMIT` | writes that table again from both runs' folders without simulating |
-| `make stress` | the largest Vgs, Vgd and Vds of every device at ff_cold during a 10 us power-up under drive into `doc/stress.md`, failing above the process maxima (outside CI; no overload case) |
+| `make stress` | the largest Vgs, Vgd and Vds of every device at ff_cold, on the operating point and a 200 us run with a 10 us supply ramp under drive, into `doc/stress.md`, failing above the process maxima (outside CI; no overload case) |
 | `make headroom` | the least vds - vdsat of the output devices at both slow corners into `doc/headroom.md` (outside CI) |
 | `make mismatch` | THD and gm_load on the 16 trimmed mismatch samples at ss_hot and ss_cold into `doc/mismatch.md` (outside CI) |
 | `make drift` | THD and gm_load at 0 C and 85 C at 3.0 V on the samples trimmed at tt, with their 27 C codes, into `doc/drift.md` (outside CI) |

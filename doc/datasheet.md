@@ -185,14 +185,15 @@ its mirror fed as a diode from a bench current.
 
 With both electrodes lifted, each output sees only its cable (10 pF in the recovery bench). A
 full-scale input then drives both outputs into the rails, and the common-mode loop sees its gain
-compressed. At 3.6 V, with both DACs at code 0, this overload puts more than the 3.3 V gate maximum
-between gate and drain of the output cascode of each DAC's source mirror, while the output that it
-drives sits at the low rail. The recovery bench applies 1 V p-p for 100 us into that load and then
-zero input. The rows recovery_time and recovery_ripple hold the outputs back within 10 mV of their
-operating point within 50 us, and under 10 mV p-p over the last 20 us of the run. Two things set
-the tail. The slow lag section of the common-mode amplifier holds the mean common mode of the
-clipped burst, and the dc servo's filter holds the ripple of the clipped difference, which the
-servo then returns to the outputs as a differential swing that rings out over about 30 us.
+compressed. At ff and 3.6 V (0 C and 85 C), with both DACs at code 0, this overload puts more than
+the 3.3 V gate maximum between gate and drain of the output cascode of each DAC's source mirror,
+while the output that it drives sits at the low rail. The recovery bench applies 1 V p-p for 100 us
+into that load and then zero input. The rows recovery_time and recovery_ripple hold the outputs
+back within 10 mV of their operating point within 50 us, and under 10 mV p-p over the last 20 us of
+the run. Two things set the tail. The slow lag section of the common-mode amplifier holds the mean
+common mode of the clipped burst, and the dc servo's filter holds the ripple of the clipped
+difference, which the servo then returns to the outputs as a differential swing that rings out over
+about 30 us.
 
 ![Recovery](img/recovery.png)
 
@@ -430,7 +431,7 @@ Commits 3ff9dac, 38cf64e, 371d189, f1d6353, 61eafc9 and 1e4af17 hold the same de
 | Run | Table | Result |
 |---|---|---|
 | `make crossings` | Crossings (doc/crossings.md, 3ff9dac) | At ss 3.0 V 0 C with low passives, ff 3.6 V 0 C and ff 3.0 V 85 C with high passives, and ss 3.6 V 0 C with high passives, every row of pm_cm, function, zout, pm_tc, pm_buffer, trim (two samples, sample 2 at ff 3.6 V 0 C included), pm_servo, pm_follower and powerup_cm was met, with the trim-mode rows among them. The tt rows function_typical and supply are not applicable there. Two results of that run failed for reasons of the run, not of the circuit: pm_servo at ff_cold_wcs timed out on the script's 1800 s wall-clock limit after 10 CPU s, while its simulator was held at low priority behind the CI run, and powerup_pp was refused at the four crossings because its few uV looked like a missing unit prefix before the bench listed it in as_printed. Run alone afterwards, pm_servo at ff_cold_wcs met all three rows (64.5, 64.5 and 66.3 degrees, `signoff sim runs/crossings.toml pm_servo --corner ff_cold_wcs`), and with as_printed in place powerup met both rows at the four crossings (at most 9.07 mV from vcm and 0.254 mV p-p, `signoff sim runs/crossings.toml powerup --corner ss_cold_bcs,ff_cold_wcs,ff_hot_wcs,ss_cold_3v6` on commit 04ce0b8) |
-| `make stress` | Device stress (doc/stress.md, f1d6353) | Passed at ff_cold for all 805 devices, the servo's followers and bypass included, on the operating point and a 10 us power-up under the 1 V p-p sine with the electrodes connected. It has no overload case (see Overload recovery). Largest Vgs 2.87 V (the servo's bypass NMOS, during the start-up ramp), Vgd 2.92 V and Vds 3.36 V against 3.3, 3.3 and 5.3 V |
+| `make stress` | Device stress (doc/stress.md, f1d6353) | Passed at ff_cold for all 805 devices, the servo's followers and bypass included, on the operating point and a 200 us run with a 10 us supply ramp under the 1 V p-p sine, with the electrodes connected. It has no overload case (see Overload recovery). Largest Vgs 2.87 V (the servo's bypass NMOS, during the start-up ramp), Vgd 2.92 V and Vds 3.36 V against 3.3, 3.3 and 5.3 V |
 | `make headroom` | Headroom (doc/headroom.md, 371d189) | Every output device saturated at ss_hot and ss_cold. Least vds - vdsat 14 mV (common-mode sink units, ss_cold), 75 mV (M7, M8, ss_cold) |
 | `make mismatch` | Trimmed mismatch samples (doc/mismatch.md, 38cf64e) | All 32 samples gave figures, 16 at ss_hot and 16 at ss_cold, nine of them with their reading released from code 0 by a transient: THD at most 0.087%, gm_load change at most 0.27%, outputs from 0.641 V to 1.999 V |
 | `make drift` | Drift of a room-temperature trim (doc/drift.md, 68f1e07) | With the codes found at 27 C on the 16 tt samples, all 16 at 0 C and all 16 at 85 C, both at 3.0 V, gave figures, nine at 0 C with their reading released from code 0 by a transient: THD at most 0.088%, gm_load change at most 0.32%, outputs from 0.582 V to 2.057 V |
