@@ -2,16 +2,21 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function thd gm_load zout noise pm_tc pm_cm pm_buffer startup trim
 
-.PHONY: test unit layout signoff sim gmid pending datasheet
+.PHONY: test unit layout latchup signoff sim gmid pending datasheet
 
 # WHAT CI RUNS
-test: unit pending layout signoff
+test: unit pending layout latchup signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 layout:
 	$(PYTHON) layout/core.py
+
+# Latch-up spacing from every part of the active (LU.a, LU.b); the kit's main DRC deck passes a
+# shape whole once any part of it is near a tie. Fails on any marker.
+latchup:
+	klayout -b -r layout/latchup.drc -rd gds=build/gds/waidrive_core.gds -rd cell=waidrive_core -rd report=build/latchup.lyrdb
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

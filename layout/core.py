@@ -216,6 +216,22 @@ def rail(x0, x1, y0, y1, tap, taps=None):
         box(CONT, cx - 0.08, middle - 0.08, cx + 0.08, middle + 0.08)
 
 
+def ties(xs, y0, y1, low):
+    """A column of substrate contacts at each x, its active from y0 to y1 and its Metal1 down to a rail that ends at low.
+
+    Set in the gaps between NMOS units, so that no part of their long fingers lies more than 20 um
+    from a substrate tie (LU.b), at least 0.7 um from the units' active and 0.43 um from their
+    ThickGateOx.
+    """
+    for x in xs:
+        box(ACTIV, x - 0.3, y0, x + 0.3, y1)
+        box(PSD, x - 0.4, y0 - 0.1, x + 0.4, y1 + 0.1)
+        box(METAL[1], x - 0.18, low, x + 0.18, y1 - 0.05)
+        for index in range(int((y1 - y0 - 0.46) / 0.5) + 1):
+            cy = y0 + 0.15 + index * 0.5
+            box(CONT, x - 0.08, cy, x + 0.08, cy + 0.16)
+
+
 def label(net, x, y, metal):
     top.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[metal][0], texttype=LABEL[metal][1]))
 
@@ -316,6 +332,9 @@ for index, kind in enumerate(ncascode_order):
     bottom_down(unit, channel_c)
 rail(rows_x0, rows_x1, ncascode_y + NCASCODE.finger + 1.6, ncascode_y + NCASCODE.finger + 2.4, "p")
 rail(rows_x0, rows_x1, ncascode_y - 2.5, ncascode_y - 1.6, "p")
+# a substrate-tie column on each side of every unit, joined to the rail below
+ties([ncascode_x0 + index * ncascode_pitch - 1.0 for index in range(len(ncascode_order) + 1)],
+     ncascode_y, ncascode_y + NCASCODE.finger, ncascode_y - 1.6)
 
 # SINK ARRAY
 # Two rows of ten M11 and M12 units, alternating, the second row the mirror of the first, so both
@@ -328,6 +347,9 @@ sink_gap = 2.0
 def sink_row(order, y, channel):
     widths = [SINK_REPLICA.width if kind in "RS" else SINK.width for kind in order]
     x = sink_span[0] + 1.5
+    # a substrate-tie column on each side of every unit, joined to the source rail below
+    edges = [x - sink_gap / 2] + [x + sum(widths[:index + 1]) + index * sink_gap + sink_gap / 2 for index in range(len(order))]
+    ties(edges, y, y + SINK.finger, y - 0.9)
     for kind, width in zip(order, widths):
         if kind == "R":
             unit = mos(SINK_REPLICA, x, y, "rs", "vbr", "vss")
