@@ -297,7 +297,8 @@ Cause: those rows had substrate ties only in the rails above and below them. The
 passes a shape whole once any part of it lies within 20 um of a tie, so it found nothing.
 
 Fix: a substrate-tie column stands in the gap on each side of every unit of the three rows,
-joined to the rail below, and no part of their active now lies more than 8 um from a tie.
+joined to the rail below. With the ties grown 8 um in place of 20 (``layout/latchup.drc`` with 16
+steps, on commit facac2b) LU.b still finds no marker, and with 7 um it finds 20.
 ``make latchup`` (``layout/latchup.drc``) measures LU.a and LU.b from every part of the active in
 CI, and ``tests/faults/sink_ties_at_ends.patch`` is its planted case.
 

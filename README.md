@@ -152,7 +152,8 @@ writes `build/gds/waidrive_core.gds` from it. CI builds it before sign-off, and 
 committed. The K mirror is one row of 24 units in ABBA groups with M5 and M6 at its centre and
 dummies at both ends, with the PMOS cascodes below in the same columns. M11 and M12 form two
 mirrored rows with the replica MR11 at the centre, and their common-mode units a third row in
-ABBA groups. The vcn hold capacitors and the two lag capacitors of cm_amp sit over the sinks, the
+ABBA groups. A substrate-tie column stands on each side of every unit of the sink rows and of the
+M13 and M14 row. The vcn hold capacitors and the two lag capacitors of cm_amp sit over the sinks, the
 latter with their Metal5 plates strapped to the vcm track. A1,
 cm_amp and A2 share one PMOS row, A1 and A2 mirror images about its centre, and the resistors
 stand in a column at the right, R1 and R2 interdigitated ABBAABBA with a shorted dummy at each end.
@@ -164,7 +165,12 @@ stand in a column at the right, R1 and R2 interdigitated ABBAABBA with a shorted
 
 Both figures are from `signoff run signoff/core.toml` in the CI run named under Results, which
 also runs DRC and LVS of the drawn core, its own output-impedance row and the planted layout
-faults. The plot is written from the GDS by `layout/plot.py` with KLayout (`make layout-png`).
+faults. `make latchup` (`layout/latchup.drc`, with KLayout) measures the kit's latch-up rules LU.a
+and LU.b from every part of the active, where the kit's main deck passes a shape whole once any
+part of it is near a tie, and fails on any marker. CI runs it after the layout. Its planted case,
+`tests/faults/sink_ties_at_ends.patch` (substrate ties at the ends of the sink rows only), is
+applied to a copy of the layout script by `tests/test_latchup.py` and must fail LU.b. The plot is
+written from the GDS by `layout/plot.py` with KLayout (`make layout-png`).
 
 ## Sign-off
 
@@ -180,9 +186,10 @@ On a fresh machine:
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench on the whole circuit at the typical corner and prints its figures |
-| `make test` | what CI runs: the unit tests, the open items, the layout, then `signoff run` on each configuration in `signoff/` (`core.toml` for the drawn core, `waidrive.toml` for the macro) |
+| `make test` | what CI runs: the unit tests, the open items, the layout, its latch-up check, then `signoff run` on each configuration in `signoff/` (`core.toml` for the drawn core, `waidrive.toml` for the macro) |
 | `make gmid` | sweeps the kit's sg13_hv devices into gm/ID tables in `build/gmid/` |
 | `make layout` | writes the core's GDS to `build/gds/` from `layout/core.py` |
+| `make latchup` | measures LU.a and LU.b from every part of the active of the GDS in `build/gds/` with `layout/latchup.drc`, failing on any marker (in CI) |
 | `make layout-png` | writes the layout plot `doc/img/core_layout.png` from the GDS (outside CI) |
 | `make schematic JOBS=2` | runs THD, Zout, the servo, gm_load and the phase-margin benches on the schematic at every corner into `build/schematic/` (outside CI) |
 | `make datasheet RUN="..." SCHEMATIC_RUN="..."` | writes the results tables of the README and the datasheet, the datasheet's extraction-beside-schematic table and its plots, from the last whole run and the schematic run in `build/` |
@@ -237,7 +244,7 @@ run had a core.
 | Path | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a leaf block, `waidrive_core.spice` with the drawn core, and `waidrive.spice` with the loop-break level `waidrive_loops` and the macro `waidrive` |
-| `layout/` | the core's layout script and the script of its plot |
+| `layout/` | the core's layout script, its latch-up check and the script of its plot |
 | `benches/` | the ngspice testbenches, and the trim and model command benches |
 | `waidrive/` | the trim procedure, the model, the measurements and the ngspice shared-library wrapper |
 | `gmid/` | the gm/ID sweep of the kit |
