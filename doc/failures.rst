@@ -289,9 +289,10 @@ N+ active beyond 20 um of a substrate tie
 -----------------------------------------
 
 The kit's latch-up rule LU.b, as the full DRC deck of the IHP SG13G2 platform of the OpenROAD flow
-scripts judges it, from every part of the active, found 31 places in the NMOS rows: about the middle 80 um of the fingers of the 22 units of the sink rows (M11, M12, MR11 and
-its shorted copy), and about the middle 14 um of the 50 um fingers of the nine units of M13, M14
-and MR13. The DRC of ``signoff run`` passed them.
+scripts judges it, from every part of the active, found 31 places in the NMOS rows: about the
+middle 80 um of the fingers of the 22 units of the sink rows (M11, M12, MR11 and its shorted
+copy), and about the middle 14 um of the 50 um fingers of the nine units of M13, M14 and MR13. The
+DRC of ``signoff run`` passed them.
 
 Cause: those rows had substrate ties only in the rails above and below them. The kit's main deck
 passes a shape whole once any part of it lies within 20 um of a tie, so it found nothing.

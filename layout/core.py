@@ -2,6 +2,7 @@
 import os
 import subprocess
 import sys
+from itertools import accumulate
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
@@ -333,7 +334,8 @@ for index, kind in enumerate(ncascode_order):
 rail(rows_x0, rows_x1, ncascode_y + NCASCODE.finger + 1.6, ncascode_y + NCASCODE.finger + 2.4, "p")
 rail(rows_x0, rows_x1, ncascode_y - 2.5, ncascode_y - 1.6, "p")
 # a substrate-tie column on each side of every unit, joined to the rail below
-ties([ncascode_x0 + index * ncascode_pitch - 1.0 for index in range(len(ncascode_order) + 1)],
+ncascode_gap = ncascode_pitch - NCASCODE.width
+ties([ncascode_x0 - ncascode_gap / 2 + index * ncascode_pitch for index in range(len(ncascode_order) + 1)],
      ncascode_y, ncascode_y + NCASCODE.finger, ncascode_y - 1.6)
 
 # SINK ARRAY
@@ -348,7 +350,7 @@ def sink_row(order, y, channel):
     widths = [SINK_REPLICA.width if kind in "RS" else SINK.width for kind in order]
     x = sink_span[0] + 1.5
     # a substrate-tie column on each side of every unit, joined to the source rail below
-    edges = [x - sink_gap / 2] + [x + sum(widths[:index + 1]) + index * sink_gap + sink_gap / 2 for index in range(len(order))]
+    edges = list(accumulate((width + sink_gap for width in widths), initial=x - sink_gap / 2))
     ties(edges, y, y + SINK.finger, y - 0.9)
     for kind, width in zip(order, widths):
         if kind == "R":

@@ -23,10 +23,10 @@ def build(folder, patch=None, pcells=None):
     return folder / "build/gds/waidrive_core.gds"
 
 
-def latchup(gds, report):
+def latchup(gds, report, cell="waidrive_core"):
     """Run the check; returns its exit status and the marker count of each rule that it printed."""
     run = subprocess.run(["klayout", "-b", "-r", str(ROOT / "layout/latchup.drc"), "-rd", f"gds={gds}",
-                          "-rd", "cell=waidrive_core", "-rd", f"report={report}"], capture_output=True, text=True)
+                          "-rd", f"cell={cell}", "-rd", f"report={report}"], capture_output=True, text=True)
     counts = {rule: int(count) for rule, count in re.findall(r"^(LU\.[ab]): (\d+) marker", run.stdout, re.M)}
     return run.returncode, counts
 
@@ -49,9 +49,8 @@ def test_sink_ties_at_ends_fails_lu_b(drawn, tmp_path):
 
 
 def test_missing_cell_fails(drawn, tmp_path):
-    run = subprocess.run(["klayout", "-b", "-r", str(ROOT / "layout/latchup.drc"), "-rd", f"gds={drawn}",
-                          "-rd", "cell=nocell", "-rd", f"report={tmp_path / 'report.lyrdb'}"], capture_output=True, text=True)
-    assert run.returncode != 0 and "LU.b: 0" not in run.stdout
+    status, counts = latchup(drawn, tmp_path / "report.lyrdb", cell="nocell")
+    assert status != 0 and counts == {}
 
 
 def test_layout_without_wells_fails(tmp_path):
